@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
 .PHONY: netlist
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/kemscfilter.spice
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -15,6 +15,27 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set spiceprefix 1; set undo_type memory' \
 	  -o ../build/netlist -N $*.spice $*.sch
 	@grep -qi '^\.ends' $@ || { echo "netlist $@ is incomplete"; rm -f $@; exit 1; }
+
+# LVS view of the top: the hand-written top without its estimated wire loads
+build/netlist/kemscfilter.spice: spice/kemscfilter.spice $(NETLISTS)
+	@mkdir -p build/netlist
+	{ cat $(NETLISTS); grep -v -i -e '^\.include' -e '^cw_' spice/kemscfilter.spice; } > $@
+
+# ============================================================================
+# Layout
+# ============================================================================
+DRAWN   := kemscfilter_core
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout $@ was not written"; exit 1; }
 
 # ============================================================================
 # Set-up, main job, tests and sign-off
@@ -25,14 +46,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# step and tone at the typical corner: f-3dB and attenuation
-main: deps netlist
-	signoff sim signoff/kemscfilter.toml step tone --corner tt
+# step and tone at the typical corner: f-3dB, attenuation and a picture
+MAIN_RUN := build/main/spec/step/tt_fclk_1000000.0
+main: deps netlist layout
+	signoff sim signoff/kemscfilter.toml step tone --corner tt --samples 0 --out build/main
+	$(PYTHON) -m kemscfilter.plot $(MAIN_RUN)/step.dat build/step_response.png --vdd 1.8 --fclk 1e6
 
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -67,3 +90,74 @@ margin: build/netlist/kemscfilter_buffer.spice build/netlist/kemscfilter_bias.sp
 	done >> runs/margin.txt.new || { cat runs/margin.txt.new; exit 1; }
 	@mv runs/margin.txt.new runs/margin.txt
 	@cat runs/margin.txt
+
+# ============================================================================
+# Runs outside CI, recorded under runs/
+# ============================================================================
+REVISION  = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- xschem spice benches layout kemscfilter signoff || echo +changes)
+, := ,
+JOBS      ?= 6
+CROSSINGS := ss_hot ff_low_hot ff_cold ss_passive_low ff_passive_high
+RUNS_LOG   = build/runs/$@.log
+
+# $(1): arguments of signoff sim; prints the command, then the figures
+define simulate
+echo "$$ signoff sim $(1)"; \
+signoff sim $(1) > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
+grep -v -e '^Not a sign-off' $(RUNS_LOG)
+endef
+
+define record
+@mkdir -p runs build/runs
+@{ echo "make $@ at revision $(REVISION)"; $(1); } > runs/$@.txt.new \
+  || { rm -f runs/$@.txt.new; exit 1; }
+@mv runs/$@.txt.new runs/$@.txt
+@cat runs/$@.txt
+endef
+
+.PHONY: crossings leakage mc300 twophase ctop_dummy_removed
+crossings: netlist
+	$(call record, for corner in $(CROSSINGS); do \
+	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
+	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
+	done)
+
+# mismatch at ss, 1.62 V: 300 samples cold, 100 hot
+mc300: netlist
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml step --corner ss --at temp=-40 --samples 300 --out build/runs/mc300.cold -j $(JOBS)); \
+	  python3 -m kemscfilter.spread build/runs/mc300.cold/spec/values.csv mc_offset mc_f3db || exit 1; \
+	  $(call simulate,signoff/kemscfilter.toml step --corner ss --at temp=125 --samples 100 --out build/runs/mc300.hot -j $(JOBS)); \
+	  python3 -m kemscfilter.spread build/runs/mc300.hot/spec/values.csv mc_offset mc_f3db || exit 1)
+
+# one 2 MHz step record, fitted at the end of phi1 and at the end of phi2
+TWOPHASE_RUN := build/runs/twophase/spec/step/tt_fclk_2000000.0
+twophase: netlist
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml step --corner tt --at fclk=2e6 --samples 0 --out build/runs/twophase -j 1); \
+	  for phase in 1 2; do \
+	    echo "$$ python3 -m kemscfilter.post step --dir $(TWOPHASE_RUN) --phase $$phase"; \
+	    SIGNOFF_VDD=1.8 SIGNOFF_FCLK=2e6 python3 -m kemscfilter.post step --dir $(TWOPHASE_RUN) --phase $$phase \
+	      > build/runs/twophase.$$phase || { cat build/runs/twophase.$$phase; exit 1; }; \
+	    cat build/runs/twophase.$$phase; \
+	  done; \
+	  awk -F' = ' '$$1 == "f3db_hz" { f[FILENAME] = $$2 } \
+	    END { a = f["build/runs/twophase.1"]; b = f["build/runs/twophase.2"]; \
+	          printf "f-3dB at the end of phi2 less at the end of phi1: %.3f %%\n"$(,) 100 * (b / a - 1) }' \
+	    build/runs/twophase.1 build/runs/twophase.2)
+
+# clocked offset carried by leakage (C1 takes it back every cycle)
+leakage: netlist
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml leak --corner tt$(,)ff --at temp=27$(,)125 --schematic --out build/runs/leak.schematic -j 4); \
+	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --schematic --out build/runs/leakage.schematic -j 4))
+
+# S2 without its CTOP dummy, on a patched copy of the schematic
+VARIANT := build/variants/no_ctop_dummy
+ctop_dummy_removed:
+	@rm -rf $(VARIANT) && mkdir -p $(VARIANT) build/runs
+	rsync -a --exclude build --exclude .git --exclude runs ./ $(VARIANT)/
+	patch -d $(VARIANT) -p1 --quiet < benches/variants/no_ctop_dummy.patch
+	$(MAKE) -C $(VARIANT) netlist
+	$(call record, cd $(VARIANT) && \
+	  $(call simulate,signoff/kemscfilter.toml testmode --corner tt$(,)ff --at vin=0.4 --schematic --out build/runs/testmode -j 2))

@@ -56,9 +56,19 @@ def first_crossing(time, signal, level):
 # Step
 # ----------------------------------------------------------------------------
 
-def measure_step(path, vdd=None, fclk=None):
+def measure_step(path, vdd=None, fclk=None, phase=1):
+    """Step figures from output samples taken at the end of phi1 or phi2."""
+    return fit_step(path, vdd, fclk, phase)[0]
+
+
+def fit_step(path, vdd=None, fclk=None, phase=1):
+    """Step figures, and the record with the fitted samples for a plot."""
     data, level, ends, period = clocked_record(path, vdd, fclk)
     time, vin, vout = data["time"], data["vin"], data["vout"]
+    if phase == 2:
+        ends = clock.crossings(time, data["phi2"], level, rising=False)
+    elif phase != 1:
+        raise MeasureError(f"phase {phase} is neither 1 nor 2")
 
     # step at VIN's midpoint
     vin_start, vin_end = vin[0], vin[-1]
@@ -71,7 +81,7 @@ def measure_step(path, vdd=None, fclk=None):
     # fit from the third share on
     first_end = int(np.searchsorted(ends, time_step, side="right"))
     if first_end >= len(ends):
-        raise MeasureError("no end of phi1 after the step in vin")
+        raise MeasureError(f"no end of phi{phase} after the step in vin")
     fitted = ends[first_end + FIT_START:]
     samples = clock.sample(time, vout, fitted)
     p, vout_final = pole.fit_pole(samples)
@@ -88,7 +98,7 @@ def measure_step(path, vdd=None, fclk=None):
     rate = 1 / period
     cutoff = pole.f3db(alpha, rate)
     gap, dead = clock.nonoverlap(time, data["phi1"], data["phi2"], level)
-    return {
+    figures = {
         "f3db_hz":      cutoff,
         "f3db_err_pct": 100 * (cutoff / pole.f3db(pole.ALPHA_DRAWN, rate) - 1),
         "offset_mv":    1000 * (vout_final - vin_final),
@@ -96,6 +106,15 @@ def measure_step(path, vdd=None, fclk=None):
         "gap_ns":       1e9 * gap,
         "dead_ns":      1e9 * dead,
     }
+    fit = {
+        "data":         data,
+        "time_step":    time_step,
+        "instants":     fitted,
+        "samples":      samples,
+        "pole":         p,
+        "vout_final":   vout_final,
+    }
+    return figures, fit
 
 
 # ----------------------------------------------------------------------------
@@ -165,7 +184,7 @@ def measure_tone(path, vdd=None, fclk=None):
 # Command line
 # ----------------------------------------------------------------------------
 
-MEASURES = {"step": measure_step, "tone": measure_tone}
+MEASURES = {"step": measure_step, "core": measure_step, "tone": measure_tone}
 
 
 def one_line(error):
@@ -180,9 +199,11 @@ class Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m kemscfilter.post",
-                    description="Print the figures of a step or tone bench run.")
+                    description="Print the figures of a step, core or tone bench run.")
     parser.add_argument("bench", choices=sorted(MEASURES))
     parser.add_argument("--dir", help="run folder holding BENCH.dat (default $SIGNOFF_DIR)")
+    parser.add_argument("--phase", type=int, choices=(1, 2), default=1,
+                        help="step and core: sample at the end of this phase (default 1)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -192,8 +213,9 @@ def main(argv=None):
         path = Path(folder) / f"{arguments.bench}.dat"
         vdd = environment_value("SIGNOFF_VDD")
         fclk = environment_value("SIGNOFF_FCLK")
+        options = {} if arguments.bench == "tone" else {"phase": arguments.phase}
         with np.errstate(all="ignore"):
-            figures = MEASURES[arguments.bench](path, vdd, fclk)
+            figures = MEASURES[arguments.bench](path, vdd, fclk, **options)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise MeasureError(f"{name} is not a finite number")

@@ -96,6 +96,27 @@ def test_fit_from_third_share(step_file, options):
     assert abs(alpha_from_first_share(path) / 15 - 1) > TOLERANCE
 
 
+@pytest.mark.parametrize("phase", [1, 2])
+def test_both_phases_fit_a_lagged_staircase(step_file, phase):
+    path = step_file(fclk=2e6, lag=160e-9)
+    figures = post.measure_step(path, fclk=2e6, phase=phase)
+    assert figures["alpha"] == pytest.approx(15, rel=TOLERANCE)
+
+
+def test_phase_two_is_read_from_phi2(step_file):
+    path = step_file()
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 4] = 0.0
+    np.savetxt(path, data, header=" time vin vout phi1 phi2", comments="")
+    with pytest.raises(MeasureError, match="no end of phi2"):
+        post.measure_step(path, phase=2)
+
+
+def test_unknown_phase(step_file):
+    with pytest.raises(MeasureError, match="neither 1 nor 2"):
+        post.measure_step(step_file(), phase=3)
+
+
 def test_clock_rate_against_signoff(step_file):
     path = step_file(fclk=2e6)
     assert post.measure_step(path, fclk=2.01e6)["alpha"] == pytest.approx(15, rel=TOLERANCE)
@@ -157,6 +178,22 @@ def test_command_line_step(step_file):
         "f3db_hz", "f3db_err_pct", "offset_mv", "alpha", "gap_ns", "dead_ns"]
     values = dict(line.split(" = ") for line in lines)
     assert float(values["alpha"]) == pytest.approx(15, rel=1e-6)
+
+
+def test_command_line_core_reads_its_own_record(step_file):
+    path = step_file(name="core.dat", alpha=7.5)
+    step_file(name="step.dat")
+    result = run("core", path.parent, SIGNOFF_VDD="1.8", SIGNOFF_FCLK="1000000.0")
+    assert result.returncode == 0, result.stdout
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["alpha"]) == pytest.approx(7.5, rel=1e-6)
+
+
+def test_command_line_core_without_record(step_file):
+    path = step_file(name="step.dat")
+    result = run("core", path.parent)
+    assert result.returncode != 0
+    assert result.stdout.startswith("Error: ")
 
 
 def test_command_line_tone(tone_file):
