@@ -98,13 +98,17 @@ REVISION  = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- 
 , := ,
 JOBS      ?= 6
 CROSSINGS := ss_hot ff_low_hot ff_cold ss_passive_low ff_passive_high
-RUNS_LOG   = build/runs/$@.log
+RUNS_LOG   = $(CURDIR)/build/runs/$@.log
 
-# $(1): arguments of signoff sim; prints the command, then the figures
+# $(1): arguments of signoff sim; prints the command, then the figures. A
+# missed row is a result to record here, any other failure stops the run.
 define simulate
 echo "$$ signoff sim $(1)"; \
-signoff sim $(1) > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
-grep -v -e '^Not a sign-off' $(RUNS_LOG)
+signoff sim $(1) > $(RUNS_LOG) 2>&1; status=$$?; cat $(RUNS_LOG); \
+if [ $$status -ne 0 ]; then \
+  grep -q '^row .*, missed' $(RUNS_LOG) || exit 1; \
+  echo "(signoff sim ended with status $$status because a row is missed)"; \
+fi
 endef
 
 define record
@@ -115,15 +119,15 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: crossings leakage mc300 twophase ctop_dummy_removed
-crossings: netlist
+.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted
+crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
 	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
 	done)
 
 # mismatch at ss, 1.62 V: 300 samples cold, 100 hot
-mc300: netlist
+mc300: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml step --corner ss --at temp=-40 --samples 300 --out build/runs/mc300.cold -j $(JOBS)); \
 	  python3 -m kemscfilter.spread build/runs/mc300.cold/spec/values.csv mc_offset mc_f3db || exit 1; \
@@ -132,7 +136,7 @@ mc300: netlist
 
 # one 2 MHz step record, fitted at the end of phi1 and at the end of phi2
 TWOPHASE_RUN := build/runs/twophase/spec/step/tt_fclk_2000000.0
-twophase: netlist
+twophase: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml step --corner tt --at fclk=2e6 --samples 0 --out build/runs/twophase -j 1); \
 	  for phase in 1 2; do \
@@ -147,10 +151,22 @@ twophase: netlist
 	    build/runs/twophase.1 build/runs/twophase.2)
 
 # clocked offset carried by leakage (C1 takes it back every cycle)
-leakage: netlist
+leakage: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml leak --corner tt$(,)ff --at temp=27$(,)125 --schematic --out build/runs/leak.schematic -j 4); \
-	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --schematic --out build/runs/leakage.schematic -j 4))
+	  $(call simulate,signoff/kemscfilter.toml leak --corner tt$(,)ff --at temp=27$(,)125 --out build/runs/leak.extracted -j 4); \
+	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --schematic --out build/runs/leakage.schematic -j 4); \
+	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --out build/runs/leakage.extracted -j 4))
+
+# core bench and capacitances, schematic against the extracted layout
+core_extracted: netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter_core.toml core corecap --corner tt$(,)ss$(,)ff --schematic --out build/runs/core.schematic -j 3); \
+	  $(call simulate,signoff/kemscfilter_core.toml core corecap --corner tt$(,)ss$(,)ff --out build/runs/core.extracted -j 3); \
+	  echo "$$ signoff extract signoff/kemscfilter_core.toml kemscfilter_core"; \
+	  signoff extract signoff/kemscfilter_core.toml kemscfilter_core > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
+	  echo "$$ python3 -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X"; \
+	  python3 -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X || exit 1)
 
 # S2 without its CTOP dummy, on a patched copy of the schematic
 VARIANT := build/variants/no_ctop_dummy

@@ -18,28 +18,35 @@ set array_x0    5.2
 set array_y0    12.93
 set c1_units    {{3 4} {2 5}}
 
-set row_y       5.5
-set slot_pitch  1.0
+set row_y       5.655
+set gate_pitch  0.44
+set pad_drop    0.485
 
-# device  slot  left  right  gate
+# The seven switches and dummies form one chain on a single diffusion strip,
+# so neighbours share their source and drain. Region k lies between gates
+# k - 1 and k.
+
+# device  gate  phase
 set devices {
-    XMS2_1  0     X     CTOP   PHI2
-    XMS1_1  1     VIN   CTOP   PHI1
-    XMD1    2     CTOP  CTOP   PHI1B
-    XMD2C   3     CTOP  CTOP   PHI2B
-    XMS1_0  4     CTOP  VIN    PHI1
-    XMS2_0  5     CTOP  X      PHI2
-    XMD2X   6     X     X      PHI2B
+    XMS1_1  0     PHI1
+    XMD1    1     PHI1B
+    XMS2_1  2     PHI2
+    XMD2X   3     PHI2B
+    XMS2_0  4     PHI2
+    XMD2C   5     PHI2B
+    XMS1_0  6     PHI1
 }
+set regions {VIN CTOP CTOP X X CTOP CTOP VIN}
 
 # rail  y
 set rails {
-    PHI1  4.35
-    PHI1B 3.65
-    PHI2  2.95
-    PHI2B 2.25
+    PHI1  2.85
+    PHI1B 2.35
+    PHI2  1.85
+    PHI2B 1.35
 }
-set vin_y 1.0
+set vin_y 0.45
+set shield_y 3.5
 
 # ----------------------------------------------------------------------------
 # Unit geometry
@@ -59,7 +66,8 @@ set m3_half_y    5.93
 
 proc unit_x {col}  { expr {$::array_x0 + $col * $::pitch_x} }
 proc unit_y {row}  { expr {$::array_y0 + $row * $::pitch_y} }
-proc slot_x {slot} { expr {$::channel_x + ($slot - 2.5) * $::slot_pitch} }
+proc gate_x {gate} { expr {$::chain_x + ($gate - 3) * $::gate_pitch} }
+proc region_x {k}  { expr {$::chain_x + ($k - 3.5) * $::gate_pitch} }
 
 proc rect {layer x1 y1 x2 y2} {
     set grid 0.005
@@ -70,6 +78,11 @@ proc rect {layer x1 y1 x2 y2} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+
+proc cut {x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    erase m3
 }
 
 # met4 along the top plate contact of a row, from x1 to x2
@@ -94,7 +107,7 @@ proc role {row col} {
     return c2
 }
 
-# met2 to met4, centred on the met2 track at (x, y)
+# met2 to met4, centred on the met2 pad at (x, y)
 proc stack {x y} {
     rect m2   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -103,11 +116,13 @@ proc stack {x y} {
     rect m4   [expr {$x - 0.2}]  [expr {$y + 0.32}] [expr {$x + 0.2}]  [expr {$y + 0.74}]
 }
 
-set channel_x [expr {[unit_x 4] + $pitch_x / 2.0}]
-set x_left    [expr {$channel_x - $pitch_x}]
-set x_right   [expr {$channel_x + $pitch_x}]
-set track_y   [expr {$row_y + 0.155}]
-set top_edge  [expr {[unit_y [expr {$rows - 1}]] + $m3_half_y}]
+set channel_x  [expr {[unit_x 4] + $pitch_x / 2.0}]
+set chain_x    [expr {$channel_x - 2 * $gate_pitch}]
+set x_drop     [expr {$channel_x - 1.6}]
+set ctop_y     [expr {$row_y + 0.85}]
+set top_edge   [expr {[unit_y [expr {$rows - 1}]] + $m3_half_y}]
+set gap_left   [expr {[unit_x 4] + $m3_half_x}]
+set gap_right  [expr {[unit_x 5] - $m3_half_x}]
 
 # ----------------------------------------------------------------------------
 # Generator cells
@@ -116,11 +131,15 @@ set top_edge  [expr {[unit_y [expr {$rows - 1}]] + $m3_half_y}]
 # the unit (ccov 3). With the full via3 field, Magic counts about 9.5 fF from
 # the met4 over the plate to the bottom plate of every unit, and on C1 that
 # would take the whole CTOP budget.
+#
+# The switches carry no gate contacts of their own. At a 0.44 um gate pitch
+# two poly pads in one row would be too close, so the contacts are drawn
+# below in two staggered rows.
 
 set mim  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
               w 10 l 10 ccov 3]
 set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-              w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0]
+              w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0 botc 0]
 
 cellname create kemscfilter_core
 load kemscfilter_core
@@ -144,11 +163,10 @@ for {set row 0} {$row < $rows} {incr row} {
 rect m3 [expr {[unit_x 0] - $m3_half_x}] [expr {[unit_y 0] - $m3_half_y}] \
         [expr {[unit_x [expr {$cols - 1}]] + $m3_half_x}] $top_edge
 
-# Met3 is kept out of the column gap that carries CTOP, where it would add
-# to the load on C1.
-box values [expr {[unit_x 4] + $m3_half_x}]um [expr {[unit_y 0] - $m3_half_y}]um \
-           [expr {[unit_x 5] - $m3_half_x}]um [expr {[unit_y 3] + 1.5}]um
-erase m3
+# Met3 is kept out of the column gaps under CTOP and X, where it would add
+# to their load. The plates stay joined through the units themselves and
+# through the gap between rows 3 and 4 of the CTOP column.
+cut $gap_left [expr {[unit_y 0] - $m3_half_y}] $gap_right [expr {[unit_y 3] + 1.5}]
 
 # dummy top plates
 for {set row 0} {$row < $rows} {incr row} {
@@ -172,25 +190,33 @@ for {set row 1} {$row < $rows - 1} {incr row} {
         set next [expr {$col + 1}]
         if {[role $row $col] ne "c2" || [role $row $next] ne "c2"} continue
         if {$col == 4 && $row < 4} continue
-        line $row [expr {[unit_x $col] + $strip_half}] [expr {[unit_x $next] - $strip_half}]
+        set x1 [expr {[unit_x $col] + $strip_half}]
+        set x2 [expr {[unit_x $next] - $strip_half}]
+        set y  [unit_y $row]
+        line $row $x1 $x2
+        cut [expr {[unit_x $col] + $m3_half_x}] [expr {$y - 2.5}] \
+            [expr {[unit_x $next] - $m3_half_x}] [expr {$y + 1.0}]
     }
 }
 
 # columns at both sides
 foreach col {1 7} {
     set x [expr {[unit_x $col] + $pitch_x / 2.0}]
-    rect m4 [expr {$x - 0.25}] [expr {[unit_y 1] + $strip_low}] \
-            [expr {$x + 0.25}] [expr {[unit_y 4] + $strip_high}]
+    set y1 [expr {[unit_y 1] + $strip_low}]
+    set y2 [expr {[unit_y 4] + $strip_high}]
+    rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    cut [expr {$x - 1.75}] [expr {$y1 - 1.6}] [expr {$x + 1.75}] [expr {$y2 + 1.6}]
 }
 
-# drops to the switch row, exit at the top edge
-foreach x [list $x_left $x_right] {
-    stack $x $track_y
-    rect m4 [expr {$x - 0.25}] [expr {$track_y + 0.32}] \
-            [expr {$x + 0.25}] [expr {[unit_y 1] + $strip_high}]
-}
-rect m4 [expr {$channel_x - 0.25}] [expr {[unit_y 4] + $strip_low}] \
-        [expr {$channel_x + 0.25}] $top_edge
+# exit at the top edge
+set y1 [expr {[unit_y 4] + $strip_low}]
+rect m4 [expr {$channel_x - 0.25}] $y1 [expr {$channel_x + 0.25}] $top_edge
+cut [expr {$channel_x - 1.75}] [expr {$y1 - 1.6}] [expr {$channel_x + 1.75}] $top_edge
+
+# drop to the switch row along the CTOP gap, onto unit (1, 4)
+set y2 [expr {[unit_y 1] + $strip_high}]
+rect m4 [expr {$x_drop - 0.15}] [expr {$row_y + 1.25}] [expr {$x_drop + 0.15}] $y2
+line 1 [expr {[unit_x 4] + $strip_half}] [expr {$x_drop + 0.15}]
 
 # ----------------------------------------------------------------------------
 # CTOP on met4
@@ -209,68 +235,90 @@ foreach unit $c1_units {
     }
 }
 
-stack $channel_x $track_y
-rect m4 [expr {$channel_x - 0.15}] [expr {$track_y + 0.32}] \
+stack $channel_x $ctop_y
+rect m4 [expr {$channel_x - 0.15}] [expr {$ctop_y + 0.32}] \
         [expr {$channel_x + 0.15}] [expr {[unit_y 3] + $strip_high}]
 
 # ----------------------------------------------------------------------------
-# Switch row
+# Switch chain
 # ----------------------------------------------------------------------------
-# Source and drain pads at y row_y - 0.055 to row_y + 0.365, gate pad below.
-# CTOP and X leave north on one met2 track, VIN and the gates leave south.
+# Diffusion from row_y - 0.21 to row_y + 0.21. CTOP and X leave north, VIN
+# and the gates leave south, so a phase line meets CTOP or X only at its own
+# gate.
 
-proc terminal {x side net} {
-    global row_y vin_y
-    set s     [expr {$side eq "left" ? -1 : 1}]
-    set low   [expr {$row_y - 0.055}]
-    set high  [expr {$row_y + 0.365}]
-    if {$net eq "VIN"} {
-        rect m1 [expr {$x + $s * 0.105}] $low [expr {$x + $s * 0.5}] $high
-        rect m1 [expr {$x + $s * 0.3}] $vin_y [expr {$x + $s * 0.5}] $high
-    } else {
-        rect m1   [expr {$x + $s * 0.09}] $low [expr {$x + $s * 0.35}] $high
-        rect via1 [expr {$x + $s * 0.09}] [expr {$row_y + 0.025}] \
-                  [expr {$x + $s * 0.35}] [expr {$row_y + 0.285}]
-    }
-}
+# gate contact, upper or lower row, and its line down to the rail
+proc gate {x level phase} {
+    global row_y pad_drop
+    set top [expr {$row_y - $pad_drop - $level * 0.54}]
+    rect poly [expr {$x - 0.075}] $top [expr {$x + 0.075}] [expr {$row_y - 0.3}]
+    rect poly     [expr {$x - 0.135}] [expr {$top - 0.33}]  [expr {$x + 0.135}] $top
+    rect polycont [expr {$x - 0.085}] [expr {$top - 0.25}]  [expr {$x + 0.085}] [expr {$top - 0.08}]
+    rect li       [expr {$x - 0.165}] [expr {$top - 0.25}]  [expr {$x + 0.165}] [expr {$top - 0.08}]
+    rect mcon     [expr {$x - 0.085}] [expr {$top - 0.25}]  [expr {$x + 0.085}] [expr {$top - 0.08}]
+    rect m1       [expr {$x - 0.115}] [expr {$top - 0.31}]  [expr {$x + 0.115}] [expr {$top - 0.02}]
 
-proc gate {x phase} {
-    global row_y
     set y [dict get $::rails $phase]
-    rect m1   [expr {$x - 0.085}] [expr {$y - 0.16}] [expr {$x + 0.085}] [expr {$row_y - 0.3}]
+    rect m1   [expr {$x - 0.085}] [expr {$y - 0.16}] [expr {$x + 0.085}] [expr {$top - 0.1}]
     rect m1   [expr {$x - 0.13}]  [expr {$y - 0.16}] [expr {$x + 0.13}]  [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}]  [expr {$y - 0.13}] [expr {$x + 0.13}]  [expr {$y + 0.13}]
 }
 
-foreach {name slot left right phase} $devices {
-    set x [slot_x $slot]
+foreach {name index phase} $devices {
+    set x [gate_x $index]
     place $nfet $name $x $row_y
-    terminal $x left $left
-    terminal $x right $right
-    gate $x $phase
+    gate $x [expr {1 - $index % 2}] $phase
 }
 
-# met2 track: X, CTOP, X
-set track_low  [expr {$row_y - 0.005}]
-set track_high [expr {$row_y + 0.315}]
-rect m2 [expr {$x_left - 0.2}] $track_low [expr {[slot_x 0] - 0.09}] $track_high
-rect m2 [expr {[slot_x 0] + 0.09}] $track_low [expr {[slot_x 5] - 0.09}] $track_high
-rect m2 [expr {[slot_x 5] + 0.09}] $track_low [expr {$x_right + 0.2}] $track_high
+# neighbouring regions on one net, joined over the gate between them
+set low  [expr {$row_y + 0.21}]
+set high [expr {$row_y + 0.5}]
+for {set k 1} {$k < 6} {incr k} {
+    set net [lindex $regions $k]
+    if {$net ne [lindex $regions [expr {$k + 1}]]} continue
+    rect m1 [expr {[region_x $k] - 0.115}] $low [expr {[region_x [expr {$k + 1}]] + 0.115}] $high
+    if {$net eq "CTOP"} {
+        set x [gate_x $k]
+        rect via1 [expr {$x - 0.13}] [expr {$low + 0.015}] [expr {$x + 0.13}] [expr {$high - 0.015}]
+        rect m2   [expr {$x - 0.15}] [expr {$low - 0.015}] [expr {$x + 0.15}] [expr {$ctop_y + 0.15}]
+    }
+}
 
-# VIN
-rect m1 [expr {[slot_x 1] - 0.5}] $vin_y [expr {[slot_x 4] + 0.5}] [expr {$vin_y + 0.3}]
-rect m1 [expr {[slot_x 1] - 0.5}] 0.0 [expr {[slot_x 1] - 0.3}] $vin_y
+# CTOP over the X pair
+rect m2 [expr {[gate_x 1] - 0.15}] [expr {$ctop_y - 0.15}] \
+        [expr {[gate_x 5] + 0.15}] [expr {$ctop_y + 0.15}]
+
+# X under CTOP, up to met4 and west to the drop
+set x [gate_x 3]
+set y [expr {$row_y + 1.46}]
+rect m1   [expr {$x - 0.13}] [expr {$high - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}]   [expr {$x + 0.13}] [expr {$y + 0.13}]
+rect m2   [expr {$x - 0.2}]  [expr {$y - 0.19}]   [expr {$x + 0.2}]  [expr {$y + 0.19}]
+rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}]   [expr {$x + 0.14}] [expr {$y + 0.14}]
+rect m3   [expr {$x - 0.25}] [expr {$y - 0.25}]   [expr {$x + 0.25}] [expr {$y + 0.25}]
+rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}]   [expr {$x + 0.16}] [expr {$y + 0.16}]
+rect m4   [expr {$x_drop - 0.15}] [expr {$y - 0.21}] [expr {$x + 0.2}] [expr {$y + 0.21}]
+
+# VIN at both ends of the chain
+set x_vin_left  [expr {[gate_x 0] - 1.3}]
+set x_vin_right [expr {[gate_x 6] + 1.3}]
+foreach {x s} [list $x_vin_left 1 $x_vin_right -1] {
+    rect m1 $x [expr {$row_y - 0.21}] [expr {$x + $s * 1.195}] [expr {$row_y + 0.21}]
+    rect m1 $x $vin_y [expr {$x + $s * 0.2}] [expr {$row_y + 0.21}]
+}
+rect m1 $x_vin_left $vin_y $x_vin_right [expr {$vin_y + 0.3}]
+rect m1 $x_vin_left 0.0 [expr {$x_vin_left + 0.2}] $vin_y
 
 # ----------------------------------------------------------------------------
 # Body ties
 # ----------------------------------------------------------------------------
-# One ptap ring around the row. Contacts stop 0.31 short of the corners, as
-# in the generator's own guard ring.
+# One ptap ring around the chain. Contacts stop 0.31 short of the corners,
+# as in the generator's own guard ring. The ring reaches further east to
+# leave room for the VSS line beside the VIN line.
 
-set ring_left   [expr {[slot_x 0] - 0.79}]
-set ring_right  [expr {[slot_x 6] + 0.79}]
-set ring_bottom [expr {$row_y - 0.84}]
-set ring_top    [expr {$row_y + 0.84}]
+set ring_left   [expr {[gate_x 0] - 0.79}]
+set ring_right  [expr {[gate_x 6] + 1.9}]
+set ring_bottom [expr {$row_y - $pad_drop - 1.215}]
+set ring_top    [expr {$row_y + 0.685}]
 
 foreach layer {psubdiff li} {
     rect $layer [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] \
@@ -297,6 +345,13 @@ set y $ring_bottom
 rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 rect m1   [expr {$x - 0.19}]  0.0                 [expr {$x + 0.21}]  [expr {$y + 0.145}]
 
+# The rails couple to the CTOP pads of the chain across the ring. A met2
+# line on VSS between them takes that coupling to ground, and it is the
+# PHI1 share that the dummies cannot cancel.
+set y $shield_y
+rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+rect m2   [expr {[gate_x 0] - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+
 # up to the bottom plates
 set x $ring_left
 set y $ring_top
@@ -313,7 +368,7 @@ rect m3   [expr {$x - 0.25}]  [expr {$y + 0.42}]  [expr {$x + 0.25}]  [expr {[un
 
 set pin_x [expr {$ring_right + 0.55}]
 foreach {phase y} $rails {
-    rect m2   [expr {[slot_x 0] - 0.2}] [expr {$y - 0.15}] [expr {$pin_x + 0.2}] [expr {$y + 0.15}]
+    rect m2   [expr {[gate_x 0] - 0.2}] [expr {$y - 0.15}] [expr {$pin_x + 0.2}] [expr {$y + 0.15}]
     rect via1 [expr {$pin_x - 0.13}] [expr {$y - 0.13}] [expr {$pin_x + 0.13}] [expr {$y + 0.13}]
     rect m1   [expr {$pin_x - 0.13}] 0.0 [expr {$pin_x + 0.13}] [expr {$y + 0.16}]
     set pin($phase) $pin_x
@@ -330,7 +385,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-pin VIN m1 [expr {[slot_x 1] - 0.5}] 0.0 [expr {[slot_x 1] - 0.3}] 0.3 1
+pin VIN m1 $x_vin_left 0.0 [expr {$x_vin_left + 0.2}] 0.3 1
 pin X   m4 [expr {$channel_x - 0.25}] [expr {$top_edge - 0.5}] \
            [expr {$channel_x + 0.25}] $top_edge 2
 set index 3
