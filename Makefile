@@ -63,6 +63,12 @@ signoff: netlist layout
 
 test: pytest signoff
 
+# picture of each drawn cell, committed under doc/ beside its generator
+.PHONY: pictures
+pictures: doc/kemscfilter_core.png
+doc/%.png: build/layout/%.gds layout/%_png.py
+	$(PYTHON) layout/$*_png.py
+
 .PHONY: clean
 clean:
 	rm -rf build
@@ -119,7 +125,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted
+.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -167,6 +173,15 @@ core_extracted: netlist layout
 	  signoff extract signoff/kemscfilter_core.toml kemscfilter_core > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
 	  echo "$$ python3 -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X"; \
 	  python3 -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X || exit 1)
+
+# the planted faults, each patched into a copy with the core extracted
+faults: netlist layout
+	$(call record, for config in kemscfilter kemscfilter_core; do \
+	  echo "$$ signoff run signoff/$$config.toml --only faults -v"; \
+	  signoff run signoff/$$config.toml --only faults -v --out build/runs/faults.$$config \
+	    > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
+	  cat $(RUNS_LOG); \
+	done)
 
 # S2 without its CTOP dummy, on a patched copy of the schematic
 VARIANT := build/variants/no_ctop_dummy

@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 ROOT       = Path(__file__).resolve().parent.parent
 LAYOUT     = ROOT / "build" / "layout" / "kemscfilter_core.gds"
-IMAGE      = ROOT / "build" / "layout" / "kemscfilter_core.png"
+IMAGE      = ROOT / "doc" / "kemscfilter_core.png"
 PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH      = 1600
 HEIGHT     = 900
