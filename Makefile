@@ -125,7 +125,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults
+.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -163,6 +163,11 @@ leakage: netlist layout
 	  $(call simulate,signoff/kemscfilter.toml leak --corner tt$(,)ff --at temp=27$(,)125 --out build/runs/leak.extracted -j 4); \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --schematic --out build/runs/leakage.schematic -j 4); \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --out build/runs/leakage.extracted -j 4))
+
+# the buffer's input capacitance that the core bench puts on X
+bufcap: netlist
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml bufcap --corner tt$(,)ss$(,)ff --schematic --out build/runs/bufcap -j 3))
 
 # core bench and capacitances, schematic against the extracted layout
 core_extracted: netlist layout

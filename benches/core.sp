@@ -16,8 +16,8 @@ kemscfilter core step response with ideal phases
 * Buffer input on X
 * ----------------------------------------------------------------------------
 * Charge per volt drawn at INP by the closed follower into 10 pF, half a
-* period after a small step: 40.8 fF at tt from the bufcap bench
-* (signoff sim signoff/kemscfilter.toml bufcap --corner tt).
+* period after a small step: 40.8 fF at tt from the bufcap bench on the
+* schematic (make bufcap, runs/bufcap.txt).
 .param cin = 40.8f
 
 * ----------------------------------------------------------------------------

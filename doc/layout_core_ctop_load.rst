@@ -25,4 +25,21 @@ The extracted load is now 8.76 fF, of which 3.74 fF is the plate overlap of
 the C1 contact strips (see layout_core_mim_top_contact.rst), 1.72 fF the
 switch row and 3.30 fF the route.
 
+The switch row was later redrawn as one shared-diffusion chain (see
+layout_core_phase_coupling.rst), which moved the figures a little. From
+``make core_extracted`` (runs/core_extracted.txt), read from the extracted
+netlist by kemscfilter.netcap: C(CTOP) = 8.67 fF, of which 7.06 fF to VSS,
+1.32 fF to X and 0.29 fF to VIN and the phases. The corecap bench adds the
+switches' own junction and gate capacitance and measures everything on CTOP
+besides C1 as charge per volt: 9.37 fF at tt, 9.38 fF at ss and 10.16 fF at
+ff on the extracted core (3.47, 3.56 and 4.33 fF on the schematic, devices
+alone). At ff, with the junctions hot, the total is 0.16 fF over the
+10 fF budget. Part of that may be the extraction itself, which gives CTOP
+more diffusion than is drawn (core_leakage.rst). A VSS shield line between
+the phase rails and CTOP was taken out in a trial: C(CTOP) fell by 0.04 fF
+only while PHI1 to CTOP rose from 0.020 to 0.052 fF, so it stays. The
+route length from the centre C1 pair to the switch row and the contact
+strips of the two C1 units, each at the least width, are what is left. The
+effect on the pole is inside core_f3db (+1.03 % at ff).
+
 The failure was shown by signoff extract on the first-cut layout.

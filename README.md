@@ -78,21 +78,51 @@ Items not built yet are listed in `signoff/pending`.
 ## 4 Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with xschem, ngspice 45 and the SKY130 kit in `$PDK_ROOT`. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failing item is on the pending list.
+with xschem, ngspice 45, Magic, Netgen, KLayout and the SKY130 kit in
+`$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 On a fresh machine two commands do all the set-up. The first runs the main
-job at the typical corner (the step and tone benches, printing f-3dB and the
-attenuation), and the second passes the tests (pytest, then `signoff run` on
-each configuration in `signoff/`).
+job at the typical corner (the step and tone benches on the filter with the
+core extracted, printing f-3dB and the attenuation, and a plot of the step
+response with the fitted pole in `build/step_response.png`), and the second
+passes the tests (pytest, then `signoff run` on each configuration in
+`signoff/`).
 
     make main
     make test
 
 Other targets are `make netlist` (leaf netlists from xschem into
-`build/netlist/`) and `make margin` (the buffer's headroom at the corners and
-crossings).
+`build/netlist/`, and the top without its estimated wire loads as the LVS
+view of the top), `make layout` (the drawn cells into `build/layout/`),
+`make pictures` (the picture of each drawn cell under `doc/`) and
+`make margin` (the buffer's headroom at the corners and crossings).
+
+The configurations in `signoff/` are:
+
+| Configuration | Kind | Judges |
+|---------------|------|--------|
+| kemscfilter.toml | models | every row of the specification on the whole filter, core extracted, top routes estimated |
+| kemscfilter_core.toml | analog | the drawn core: DRC, LVS, extraction, row core_f3db and the layout fault |
+| kemscfilter_buffer.toml | analog | buffer and bias, row buffer_phase_margin (not drawn yet) |
+| kemscfilter_clkgen.toml | analog | clock generator, row clkgen_gap (not drawn yet) |
+| kemscfilter_top.toml | analog | the whole filter drawn, row top_f3db (top not drawn yet) |
+
+### Runs outside CI
+
+Each is a make target that writes the figures and the command that made
+them, with the revision, to a file under `runs/`. They take from minutes
+(faults, crossings) to about an hour (mc300) on 8 cores.
+
+| Target | File | What it runs |
+|--------|------|--------------|
+| crossings | runs/crossings.txt | step, testmode, loop, clkgen and margin at ss 1.62 V 125 C; ff 1.62 V 125 C; ff 1.98 V -40 C; ss with res and cap low; ff with res and cap high |
+| leakage | runs/leakage.txt | leak bench, and the clocked offset at ff, 0.25 and 1 MHz, 27 and 125 C, on the schematic and with the core extracted |
+| mc300 | runs/mc300.txt | 300 mismatch samples of the step bench at ss, 1.62 V, -40 C and 100 at 125 C, with mean, sigma and abs(mean) + 3.75 sigma |
+| twophase | runs/twophase.txt | one 2 MHz step record fitted at the end of phi1 and at the end of phi2 |
+| core_extracted | runs/core_extracted.txt | core and corecap benches on the schematic and the extracted core, and C(CTOP) and C(X) from the extracted netlist |
+| faults | runs/faults.txt | the planted faults with the core extracted |
+| ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
 
 ## 5 Benches
 
@@ -110,11 +140,42 @@ loads VOUT with 10 pF.
 | supply | idd_ua | supply |
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
+| core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the buffer's input capacitance | core_f3db |
+| corecap | C1, everything on CTOP besides C1 (cc_ff), C(X) (cx_ff), alpha of the core | none (design run) |
+| bufcap | the buffer's input capacitance: charge per volt at INP half a period after a 10 mV step, closed loop into 10 pF | none (design run) |
+| leak | leakage into X, CTOP and the buffer gate, and the offset that C1 carries back at 0.25 MHz | none (design run) |
+| junction | leakage of one switch device, split into junction area, perimeter and the rest | none (design run) |
 
 The step and tone figures are computed by `kemscfilter.post` from the
 waveform that each deck writes. Its tests are in `tests/`.
 
-## 6 Design notes
+## 6 Layout
+
+The core is drawn by `layout/kemscfilter_core.tcl`, one Magic Tcl script run
+in batch mode with the kit's magicrc (`make layout`). It places the kit's
+generator cells, 60 cap_mim_m3_1 units of 10 x 10 um and seven nfet_01v8 of
+W 0.42 um and L 0.15 um, and wires them by hand into build/layout/.
+
+![drawn core](doc/kemscfilter_core.png)
+
+The picture is written by `layout/kemscfilter_core_png.py` (`make pictures`)
+from the GDS. The array is 6 x 10 units: C1 is the two diagonal centre
+units, C2 the other 30 of the 4 x 8 active field, and a ring of 28 dummy
+units with both plates on VSS surrounds them, every unit turned the same
+way with its bottom plate on VSS. The switch row sits under the array's long
+edge, below the column gap that the two C1 units face, and CTOP runs
+straight down that gap. S1, S2 and the three dummies are one chain on a
+single diffusion strip, with CTOP and X leaving to the north and the phase
+lines to the south, so a phase line meets CTOP or X only at its own gate.
+Every port is labelled on metal in the top cell: VIN, the four phases and
+VSS on met1 at the bottom edge, X on met4 at the top edge. The cell is
+149.9 x 78.9 um (11 821 um2). Extracted (runs/core_extracted.txt), CTOP
+carries 8.67 fF of wiring besides C1 and X 77.0 fF besides C2.
+
+The buffer, the bias, the clock generator and the top cell are not drawn
+yet; their rows run on the schematic and stand in `signoff/pending`.
+
+## 7 Design notes
 
 The review of the plan is kept in `doc/design_review.rst`, and each design
 failure met on the way has a short note in `doc/`.
