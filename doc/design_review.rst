@@ -101,9 +101,9 @@ table says so and ``signoff/pending`` lists that part.
        by +3.3 to +4 %), so it is no fault to plant.
      - The planted faults are one C1 unit left unconnected (f-3dB about
        -49 %) and S2's CTOP dummy on the wrong phase (DR12).
-     - Fault fault_c1_unit, caught by row f3db: -48.72 % on the schematic
-       (runs/faults_schematic.txt), @@C1_EXTRACTED@@ with the core extracted
-       (runs/faults.txt).
+     - Fault fault_c1_unit, caught by row f3db at all three corners: -48.72 %
+       on the schematic (runs/faults_schematic.txt), -47.91 % at ss with the
+       core extracted (runs/faults.txt).
    * - DR8
      - medium
      - Only the core was to be drawn and checked, so the other layouts and
@@ -124,7 +124,9 @@ table says so and ``signoff/pending`` lists that part.
        extracted). ``make mc300`` (runs/mc300.txt, core extracted): at ss,
        1.62 V, -40 C, 300 samples, mean -0.02 mV and sigma 2.79 mV, so
        abs(mean) + 3.75 sigma = 10.49 mV, worst sample 9.14 mV; at 125 C,
-       @@MC_HOT@@
+       100 samples, as the -40 C sigma left no reason for more: mean
+       -0.30 mV, sigma 2.92 mV, 11.23 mV, worst sample 8.94 mV. mc_f3db at
+       most +0.96 %.
    * - DR10
      - high
      - Once a block has its layout key the rows simulate its extraction, so
@@ -137,7 +139,7 @@ table says so and ``signoff/pending`` lists that part.
        was run before the core had its layout key
        (runs/faults_schematic.txt) and after (runs/faults.txt); see the
        figures under DR7 and DR12. The layout fault fault_layout_c1_via is
-       caught by core_f3db: @@VIA@@. The clock generator's fault comes with
+       caught by core_f3db: -47.39 % at ss, outside at all three corners (runs/faults.txt). The clock generator's fault comes with
        its layout in the next step.
    * - DR11
      - medium
@@ -160,10 +162,10 @@ table says so and ``signoff/pending`` lists that part.
        -2.1 mV at ff against the 2 mV limit: caught by a hair, or not.
      - The planted fault drives S2's CTOP dummy from PHI2 in place of PHI2B;
        the missing dummy becomes a run that measures DR1's arithmetic.
-     - Fault fault_s2_dummy_phase, caught by row tm_offset: -4.43 mV at ff
-       on the schematic (runs/faults_schematic.txt), @@S2_EXTRACTED@@ with
-       the core extracted (runs/faults.txt). The run without the dummy is
-       under DR1.
+     - Fault fault_s2_dummy_phase, caught by row tm_offset at all three
+       corners: -4.43 mV at ff on the schematic (runs/faults_schematic.txt),
+       -4.83 mV at ff with the core extracted (runs/faults.txt). The run
+       without the dummy is under DR1.
    * - DR13
      - medium
      - "The buffer's input capacitance" had two readings, the raw gate

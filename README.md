@@ -48,32 +48,48 @@ trim takes it out later.
 
 ## 3 Results
 
-The figures below come from the schematic (the leaf netlists with junction
-areas and the top with estimated wire loads), in the run `signoff run
-signoff/kemscfilter.toml` of this revision. Each is the worst over the
-corners that its row names: tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap
-high) and ff (1.98 V, 125 C, res and cap low).
+Each figure is the worst over the corners that its row names: tt (1.80 V,
+27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and
+cap low). Two runs of `signoff run signoff/kemscfilter.toml` give them:
 
-| Row | Limit | Worst figure | Where |
-|-----|-------|--------------|-------|
-| f3db, f-3dB against the equation at 1 MHz | within 5 % | +0.16 % | ff |
-| tuning, at 0.25 and 2 MHz | within 5 % | +0.15 % | tt, 0.25 MHz |
-| atten, 0.45 fs tone below DC | at least 27 dB | 29.7 dB | ff |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.33 mV | ff, 0.6 V |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.16 mV | ff |
-| mc_offset, 40 samples at ss, -40 and 125 C | within 15 mV | +9.19 mV | -40 C, sample 8 |
-| mc_f3db, 40 samples at ss, -40 and 125 C | within 5 % | +0.25 % | 125 C, sample 23 |
-| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 80.1 deg | ff, 0.6 V |
-| supply, tt, 1.8 V, 1 MHz | at most 100 uA | 59.0 uA | tt |
-| noise, model | at most 200 uV rms | not measured | the model is not built yet |
-| agreement, model against transistors | within 2 % | not measured | the model is not built yet |
-| thd (stretch), model | at most -60 dB | not measured | the model is not built yet |
+- schematic: revision 9da7873, every cell from its schematic netlist (the
+  leaf netlists with junction areas and the top with estimated wire loads);
+- core extracted, top routes estimated: revision 3855e7b with `--only spec`,
+  the drawn core extracted, the buffer, bias and clock generator from their
+  schematics, and the routes between blocks still estimated in the top.
 
-The mismatch samples give a mean offset of 0.0 mV at -40 C and -0.2 mV at
-125 C with a sigma of 3.0 mV at both, so abs(mean) + 3.75 sigma is 11.5 mV.
-The buffer keeps at least 74 mV of Vds - Vdsat on every device at both input
-ends, at every corner and at the crossings (runs/margin.txt, `make margin`).
-Items not built yet are listed in `signoff/pending`.
+| Row | Limit | Schematic | Core extracted, top routes estimated | Where (extracted) |
+|-----|-------|-----------|--------------------------------------|-------------------|
+| f3db, f-3dB against the equation at 1 MHz | within 5 % | +0.16 % | +1.10 % | ff |
+| tuning, at 0.25 and 2 MHz | within 5 % | +0.15 % | +0.96 % | tt, 0.25 MHz |
+| atten, 0.45 fs tone below DC | at least 27 dB | 29.7 dB | 29.7 dB | ff |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.33 mV | -0.34 mV | ff, 0.6 V |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.16 mV | +0.16 mV | ff |
+| mc_offset, 40 samples at ss, -40 and 125 C | within 15 mV | +9.19 mV | +9.14 mV | -40 C, sample 8 |
+| mc_f3db, 40 samples at ss, -40 and 125 C | within 5 % | +0.25 % | +0.96 % | 125 C, sample 27 |
+| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 80.1 deg | 80.1 deg | ff, 0.6 V |
+| supply, tt, 1.8 V, 1 MHz | at most 100 uA | 59.0 uA | 59.1 uA | tt |
+| noise, model | at most 200 uV rms | not measured | not measured | the model is not built yet |
+| agreement, model against transistors | within 2 % | not measured | not measured | the model is not built yet |
+| thd (stretch), model | at most -60 dB | not measured | not measured | the model is not built yet |
+
+The rows of the drawn blocks run on their own configurations:
+core_f3db on the extracted core alone is +0.93 to +1.03 % (signoff run
+signoff/kemscfilter_core.toml, SIGNOFF PASS); buffer_phase_margin,
+clkgen_gap and top_f3db run on schematics until those blocks are drawn.
+
+The drawn core moves f-3dB up by about 0.9 %: it adds 8.7 fF of wiring on
+CTOP, which counts as C1, and 77 fF on X, which counts as C2
+(runs/core_extracted.txt). With the core extracted the 40 mismatch samples
+give a mean offset of 0.0 mV at -40 C and -0.2 mV at 125 C with a sigma of
+3.0 mV, and the 300-sample run outside CI (runs/mc300.txt) gives a sigma of
+2.8 mV at -40 C and 2.9 mV at 125 C (100 samples), so abs(mean) + 3.75 sigma
+is at most 11.2 mV. The buffer keeps at least 74 mV of Vds - Vdsat on every
+device at both input ends, at every corner and crossing (runs/margin.txt,
+runs/crossings.txt, schematic of the buffer). The leakage that C1 carries
+back at ff, 125 C and 0.25 MHz is 0.55 mV with the core extracted, over the
+plan's 0.3 mV budget (doc/core_leakage.rst). Items not built yet and misses
+are listed in `signoff/pending`.
 
 ## 4 Use
 
