@@ -136,9 +136,9 @@ crossings: netlist layout
 mc300: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml step --corner ss --at temp=-40 --samples 300 --out build/runs/mc300.cold -j $(JOBS)); \
-	  python3 -m kemscfilter.spread build/runs/mc300.cold/spec/values.csv mc_offset mc_f3db || exit 1; \
+	  $(PYTHON) -m kemscfilter.spread build/runs/mc300.cold/spec/values.csv mc_offset mc_f3db || exit 1; \
 	  $(call simulate,signoff/kemscfilter.toml step --corner ss --at temp=125 --samples 100 --out build/runs/mc300.hot -j $(JOBS)); \
-	  python3 -m kemscfilter.spread build/runs/mc300.hot/spec/values.csv mc_offset mc_f3db || exit 1)
+	  $(PYTHON) -m kemscfilter.spread build/runs/mc300.hot/spec/values.csv mc_offset mc_f3db || exit 1)
 
 # one 2 MHz step record, fitted at the end of phi1 and at the end of phi2
 TWOPHASE_RUN := build/runs/twophase/spec/step/tt_fclk_2000000.0
@@ -146,8 +146,8 @@ twophase: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml step --corner tt --at fclk=2e6 --samples 0 --out build/runs/twophase -j 1); \
 	  for phase in 1 2; do \
-	    echo "$$ python3 -m kemscfilter.post step --dir $(TWOPHASE_RUN) --phase $$phase"; \
-	    SIGNOFF_VDD=1.8 SIGNOFF_FCLK=2e6 python3 -m kemscfilter.post step --dir $(TWOPHASE_RUN) --phase $$phase \
+	    echo "$$ $(PYTHON) -m kemscfilter.post step --dir $(TWOPHASE_RUN) --phase $$phase"; \
+	    SIGNOFF_VDD=1.8 SIGNOFF_FCLK=2e6 $(PYTHON) -m kemscfilter.post step --dir $(TWOPHASE_RUN) --phase $$phase \
 	      > build/runs/twophase.$$phase || { cat build/runs/twophase.$$phase; exit 1; }; \
 	    cat build/runs/twophase.$$phase; \
 	  done; \
@@ -176,8 +176,8 @@ core_extracted: netlist layout
 	  $(call simulate,signoff/kemscfilter_core.toml core corecap --corner tt$(,)ss$(,)ff --out build/runs/core.extracted -j 3); \
 	  echo "$$ signoff extract signoff/kemscfilter_core.toml kemscfilter_core"; \
 	  signoff extract signoff/kemscfilter_core.toml kemscfilter_core > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
-	  echo "$$ python3 -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X"; \
-	  python3 -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X || exit 1)
+	  echo "$$ $(PYTHON) -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X"; \
+	  $(PYTHON) -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X || exit 1)
 
 # the planted faults, each patched into a copy with the core extracted
 faults: netlist layout

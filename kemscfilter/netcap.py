@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from kemscfilter.waveform import MeasureError
+from kemscfilter.waveform import MeasureError, print_report
 
 SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -77,18 +77,14 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="+")
     arguments = parser.parse_args(argv)
-    try:
-        lines = []
+
+    def lines():
         for net in arguments.nets:
             totals = net_capacitance(arguments.netlist, net)
             parts = ", ".join(f"{other} {1e15 * value:.3f}" for other, value in totals.items())
-            lines.append(f"C({net}) = {1e15 * sum(totals.values()):.3f} fF: {parts}")
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    print("\n".join(lines))
-    return 0
+            yield f"C({net}) = {1e15 * sum(totals.values()):.3f} fF: {parts}"
 
+    return print_report(lambda: list(lines()))
 
 if __name__ == "__main__":
     sys.exit(main())

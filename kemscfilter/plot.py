@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kemscfilter import post
-from kemscfilter.waveform import MeasureError
+from kemscfilter.waveform import MeasureError, print_report
 
 
 def step_figure(record, output, vdd=None, fclk=None):
@@ -50,16 +50,14 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--fclk", type=float)
     arguments = parser.parse_args(argv)
-    try:
+
+    def lines():
         if not Path(arguments.record).is_file():
             raise MeasureError(f"{arguments.record} does not exist")
         figures = step_figure(arguments.record, arguments.output, arguments.vdd, arguments.fclk)
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    print(f"{arguments.output}: f-3dB {figures['f3db_hz']:.1f} Hz, alpha {figures['alpha']:.4f}")
-    return 0
+        return [f"{arguments.output}: f-3dB {figures['f3db_hz']:.1f} Hz, alpha {figures['alpha']:.4f}"]
 
+    return print_report(lines)
 
 if __name__ == "__main__":
     sys.exit(main())

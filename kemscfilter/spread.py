@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kemscfilter.waveform import MeasureError
+from kemscfilter.waveform import MeasureError, print_report
 
 COLUMNS     = ("row", "where", "value", "unit", "netlist")
 SAMPLE      = re.compile(r"^(?P<condition>.*\S)\s+sample\s+(?P<number>\d+)$")
@@ -76,23 +76,18 @@ def main(argv=None):
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("rows", nargs="+", help="rows with samples, such as mc_offset")
     arguments = parser.parse_args(argv)
-    try:
-        lines = []
+
+    def lines():
         for row in arguments.rows:
             for condition, samples in read_samples(arguments.values, row).items():
                 figures = spread(samples)
-                lines.append(
-                    f"{row} {condition}: {figures['count']} samples, "
-                    f"mean {figures['mean']:.4g}, sigma {figures['sigma']:.4g}, "
-                    f"abs(mean) + 3.75 sigma {figures['span']:.4g}, "
-                    f"from {figures['least']:.4g} to {figures['greatest']:.4g}, "
-                    f"worst {figures['worst']:.4g} (sample {figures['worst_sample']})")
-    except MeasureError as error:
-        print(f"Error: {error}")
-        return 1
-    print("\n".join(lines))
-    return 0
+                yield (f"{row} {condition}: {figures['count']} samples, "
+                       f"mean {figures['mean']:.4g}, sigma {figures['sigma']:.4g}, "
+                       f"abs(mean) + 3.75 sigma {figures['span']:.4g}, "
+                       f"from {figures['least']:.4g} to {figures['greatest']:.4g}, "
+                       f"worst {figures['worst']:.4g} (sample {figures['worst_sample']})")
 
+    return print_report(lambda: list(lines()))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -10,6 +10,18 @@ class MeasureError(Exception):
     pass
 
 
+def print_report(make_lines):
+    """Print the lines that make_lines() returns, or the MeasureError that it
+    raises as one error line; return the exit status of a command."""
+    try:
+        lines = make_lines()
+    except MeasureError as error:
+        print(f"Error: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def column_name(label):
     name = label.strip().lower()
     if name.startswith("v(") and name.endswith(")"):
