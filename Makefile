@@ -197,3 +197,21 @@ ctop_dummy_removed:
 	$(MAKE) -C $(VARIANT) netlist
 	$(call record, cd $(VARIANT) && \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner tt$(,)ff --at vin=0.4 --schematic --out build/runs/testmode -j 2))
+
+# ============================================================================
+# Datasheet curves at the typical corner, recorded under runs/
+# ============================================================================
+SWEEP_RATIOS := 0.005,0.01,0.02,0.05,0.1,0.2,0.45
+CURVE_CLOCKS := 2.5e5,5e5,1e6,1.5e6,2e6
+CURVE_STEP   := build/runs/curves.step/spec/step/tt_fclk_1000000.0/step.dat
+
+.PHONY: curves
+curves: netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml step --corner tt --at fclk=$(CURVE_CLOCKS) --samples 0 --out build/runs/curves.step -j $(JOBS)); \
+	  cp $(RUNS_LOG) build/runs/curves.step.log; \
+	  $(call simulate,signoff/kemscfilter.toml sweep --corner tt --at ratio=$(SWEEP_RATIOS) --out build/runs/curves.sweep -j $(JOBS)); \
+	  cp $(RUNS_LOG) build/runs/curves.sweep.log)
+	$(PYTHON) -m kemscfilter.plot $(CURVE_STEP) doc/step_response.png --vdd 1.8 --fclk 1e6
+	$(PYTHON) -m kemscfilter.curves tuning build/runs/curves.step.log doc/tuning.png
+	$(PYTHON) -m kemscfilter.curves response build/runs/curves.sweep.log doc/response.png --fclk 1e6

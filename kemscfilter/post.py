@@ -17,6 +17,8 @@ LEVEL_CHANGE  = 1e-3     # V, VIN leaving a DC level
 TONE_SETTLE   = 80       # cycles from the tone start to the DFT
 TONE_SAMPLES  = 20
 TONE_CYCLES   = 0.45     # tone cycles per clock cycle
+SWEEP_SETTLE  = 100      # cycles from the tone start to the DFT
+SWEEP_SAMPLES = 200
 
 
 # ----------------------------------------------------------------------------
@@ -181,10 +183,39 @@ def measure_tone(path, vdd=None, fclk=None):
 
 
 # ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def measure_sweep(path, vdd=None, fclk=None, ratio=None):
+    """Sampled-domain gain at one tone, ratio being tone cycles per clock cycle."""
+    if ratio is None:
+        raise MeasureError("no tone ratio, set SIGNOFF_RATIO")
+    data, level, ends, period = clocked_record(path, vdd, fclk)
+    time, vin, vout = data["time"], data["vin"], data["vout"]
+
+    window = ends[SWEEP_SETTLE:SWEEP_SETTLE + SWEEP_SAMPLES]
+    if len(window) < SWEEP_SAMPLES:
+        raise MeasureError(f"the record ends before {SWEEP_SETTLE + SWEEP_SAMPLES} "
+                           "cycles of tone")
+    amplitude_in = abs(tone.single_bin(clock.sample(time, vin, window), ratio))
+    amplitude_out = abs(tone.single_bin(clock.sample(time, vout, window), ratio))
+    if not amplitude_in > LEVEL_CHANGE:
+        raise MeasureError(f"no tone in vin at {ratio:g} fclk")
+    if not amplitude_out > 0:
+        raise MeasureError(f"no tone in vout at {ratio:g} fclk")
+
+    return {
+        "ftone_hz": ratio / period,
+        "gain_db":  20 * np.log10(amplitude_out / amplitude_in),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-MEASURES = {"step": measure_step, "core": measure_step, "tone": measure_tone}
+MEASURES = {"step": measure_step, "core": measure_step, "tone": measure_tone,
+            "sweep": measure_sweep}
 
 
 def one_line(error):
@@ -199,7 +230,7 @@ class Parser(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m kemscfilter.post",
-                    description="Print the figures of a step, core or tone bench run.")
+                    description="Print the figures of a step, core, tone or sweep bench run.")
     parser.add_argument("bench", choices=sorted(MEASURES))
     parser.add_argument("--dir", help="run folder holding BENCH.dat (default $SIGNOFF_DIR)")
     parser.add_argument("--phase", type=int, choices=(1, 2), default=1,
@@ -213,7 +244,12 @@ def main(argv=None):
         path = Path(folder) / f"{arguments.bench}.dat"
         vdd = environment_value("SIGNOFF_VDD")
         fclk = environment_value("SIGNOFF_FCLK")
-        options = {} if arguments.bench == "tone" else {"phase": arguments.phase}
+        if arguments.bench == "tone":
+            options = {}
+        elif arguments.bench == "sweep":
+            options = {"ratio": environment_value("SIGNOFF_RATIO")}
+        else:
+            options = {"phase": arguments.phase}
         with np.errstate(all="ignore"):
             figures = MEASURES[arguments.bench](path, vdd, fclk, **options)
         for name, value in figures.items():

@@ -12,7 +12,7 @@ COLUMNS   = ("time", "vin", "vout", "phi1", "phi2")
 
 @pytest.fixture(autouse=True)
 def clean_environment(monkeypatch):
-    for name in ("SIGNOFF_VDD", "SIGNOFF_FCLK", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_FCLK", "SIGNOFF_DIR", "SIGNOFF_RATIO"):
         monkeypatch.delenv(name, raising=False)
 
 
@@ -150,6 +150,26 @@ def tone_record(path, fclk=1e6, levels=(0.3, 0.4), amplitude=0.15, gain=0.998, o
     return write_record(path, columns)
 
 
+# ----------------------------------------------------------------------------
+# Sweep record
+# ----------------------------------------------------------------------------
+
+def sweep_record(path, fclk=1e6, ratio=0.05, amplitude=0.1, gain_db=-6.0, phase=-0.9,
+                 cycles=302):
+    """A tone from the clock start, with VOUT gain_db below VIN at every sample."""
+    clock = Clock(fclk, cycles)
+    time = clock.grid(points_per_cycle=40)
+    angle = 2 * np.pi * ratio * fclk * (time - clock.release)
+    columns = {
+        "time": time,
+        "vin":  0.4 + amplitude * np.sin(angle),
+        "vout": 0.4 + 10 ** (gain_db / 20) * amplitude * np.sin(angle + phase),
+        "phi1": clock.phase(1, time),
+        "phi2": clock.phase(2, time),
+    }
+    return write_record(path, columns)
+
+
 @pytest.fixture
 def step_file(tmp_path):
     def make(name="step.dat", **options):
@@ -161,4 +181,11 @@ def step_file(tmp_path):
 def tone_file(tmp_path):
     def make(name="tone.dat", **options):
         return tone_record(tmp_path / name, **options)
+    return make
+
+
+@pytest.fixture
+def sweep_file(tmp_path):
+    def make(name="sweep.dat", **options):
+        return sweep_record(tmp_path / name, **options)
     return make

@@ -156,6 +156,33 @@ def test_tone_cut_short(tone_file):
 
 
 # ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, gain_db", [(0.005, -0.4), (0.05, -14.0), (0.45, -29.7)])
+def test_known_sweep_gain(sweep_file, ratio, gain_db):
+    figures = post.measure_sweep(sweep_file(ratio=ratio, gain_db=gain_db), ratio=ratio)
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.05)
+    assert figures["ftone_hz"] == pytest.approx(ratio * 1e6, rel=1e-3)
+
+
+def test_sweep_at_the_wrong_ratio_is_caught(sweep_file):
+    path = sweep_file(ratio=0.1, gain_db=-20.0)
+    with pytest.raises(MeasureError, match="no tone in vin"):
+        post.measure_sweep(path, ratio=0.05)
+
+
+def test_sweep_without_ratio(sweep_file):
+    with pytest.raises(MeasureError, match="SIGNOFF_RATIO"):
+        post.measure_sweep(sweep_file())
+
+
+def test_sweep_cut_short(sweep_file):
+    with pytest.raises(MeasureError, match="cycles of tone"):
+        post.measure_sweep(sweep_file(cycles=250), ratio=0.05)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -218,3 +245,11 @@ def test_command_line_without_folder():
     result = run("tone", None)
     assert result.returncode != 0
     assert result.stdout.startswith("Error: no run folder")
+
+
+def test_command_line_sweep(sweep_file):
+    path = sweep_file(ratio=0.02, gain_db=-6.0)
+    result = run("sweep", path.parent, SIGNOFF_RATIO="0.02")
+    assert result.returncode == 0, result.stdout
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["gain_db"]) == pytest.approx(-6.0, abs=0.05)
