@@ -125,7 +125,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap
+.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -168,6 +168,13 @@ leakage: netlist layout
 bufcap: netlist
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml bufcap --corner tt$(,)ss$(,)ff --schematic --out build/runs/bufcap -j 3))
+
+# the model's benches at the three corners, with the CPU time of each run
+model: netlist layout
+	$(call record, for corner in tt ss ff; do \
+	  $(call simulate,signoff/kemscfilter.toml noise agree thd --corner $$corner --out build/runs/model.$$corner -j 2) || exit 1; \
+	  grep -H 'ngspice CPU' build/runs/model.$$corner/spec/*/*/command.log | sed 's|^build/runs/||; s|/command.log:| |'; \
+	done)
 
 # core bench and capacitances, schematic against the extracted layout
 core_extracted: netlist layout

@@ -1,0 +1,147 @@
+# ============================================================================
+# test_extract.py  simulator output read by the model benches
+# ============================================================================
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kemscfilter import extract, modelbench
+from kemscfilter.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def raw_file(path, vectors, points=3, flags="real"):
+    names = list(vectors)
+    lines = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.6e}")
+        lines += [f"\t{vectors[name][point]:.6e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Measures and logs
+# ----------------------------------------------------------------------------
+
+def test_measures_by_name():
+    log = "share_ff            =  6.681600e+03\nhold_ff = 6.26e3 from= 9e-08\n"
+    assert extract.measures(log, ("share_ff", "hold_ff"), "deck") == {"share_ff": 6681.6, "hold_ff": 6260.0}
+
+
+def test_missing_measure():
+    with pytest.raises(MeasureError, match="printed no hold_ff"):
+        extract.measures("share_ff = 1\n", ("share_ff", "hold_ff"), "deck")
+
+
+def test_measure_printed_twice():
+    with pytest.raises(MeasureError, match="twice"):
+        extract.measures("cin_ff = 1\ncin_ff = 2\n", ("cin_ff",), "deck")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure settled find(AT) : out of interval",
+    "Warning: Transient op started",
+    "doAnalyses: iteration limit reached; stepping failed",
+])
+def test_failures_in_the_log(line):
+    assert extract.first_failure(f"Circuit: x\n{line}\nNo. of Data Rows : 4\n") == line.strip()
+
+
+def test_clean_log():
+    assert extract.first_failure("Circuit: x\nUsing SPARSE 1.3 as Direct Linear Solver\n") is None
+
+
+# ----------------------------------------------------------------------------
+# Tables and raw files
+# ----------------------------------------------------------------------------
+
+def test_transfer_table(tmp_path):
+    path = tmp_path / "transfer.dat"
+    path.write_text(" v-sweep v(inp) v(out)\n 0.2 0.2 0.1999\n 0.3 0.3 0.2999\n")
+    data = extract.read_table(path, ("inp", "out"))
+    assert np.allclose(data["out"], [0.1999, 0.2999])
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "fewer than two rows"),
+    (" v-sweep v(inp)\n 0.2 0.2\n 0.3 0.3\n", "no column out"),
+    (" v-sweep v(inp) v(out)\n 0.2 0.2 x\n 0.3 0.3 0.3\n", "not a table"),
+    (" v-sweep v(inp) v(out)\n 0.2 0.2 nan\n 0.3 0.3 0.3\n", "finite"),
+])
+def test_garbled_transfer_table(tmp_path, text, reason):
+    path = tmp_path / "transfer.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=reason):
+        extract.read_table(path, ("inp", "out"))
+
+
+def test_raw_file_and_resistor_noise(tmp_path):
+    vectors = {
+        "frequency":                         np.array([10.0, 100.0, 1000.0]),
+        "onoise_spectrum":                   np.full(3, 5e-8),
+        "onoise_r.xbuffer.xrz.x0.rbody":     np.full(3, 3e-9),
+        "onoise_r.xbuffer.xrz.x0.rhead":     np.full(3, 4e-9),
+        "onoise_r.xbuffer.xrz.x0.rbody_thermal": np.full(3, 3e-9),
+        "onoise_r.xbias.xrb.x0.rbody":       np.full(3, 1e-9),
+        "onoise.m.xbuffer.xm1.msky130_fd_pr__pfet_01v8_lvt": np.full(3, 2e-8),
+    }
+    read = extract.read_ascii_raw(raw_file(tmp_path / "noise.raw", vectors))
+    assert np.allclose(read["frequency"], [10, 100, 1000])
+    power, count = extract.resistor_densities(read, "xbuffer")
+    assert count == 2
+    assert np.allclose(np.sqrt(power), 5e-9)
+    assert extract.resistor_densities(read, "xbias")[1] == 1
+    assert extract.resistor_densities(read, "xclkgen") == (None, 0)
+
+
+def test_truncated_raw_file(tmp_path):
+    path = raw_file(tmp_path / "noise.raw", {"frequency": np.array([1.0, 2.0, 3.0])})
+    path.write_text(path.read_text().replace("No. Points: 3", "No. Points: 4"))
+    with pytest.raises(MeasureError, match="numbers for 4 points"):
+        extract.read_ascii_raw(path)
+
+
+def test_not_a_raw_file(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text("garbage\n")
+    with pytest.raises(MeasureError, match="no ASCII raw"):
+        extract.read_ascii_raw(path)
+
+
+# ----------------------------------------------------------------------------
+# Decks and the command line
+# ----------------------------------------------------------------------------
+
+def test_step_deck_takes_cells_from_the_run():
+    text = "\n".join(modelbench.inline(modelbench.STEP_BENCH))
+    assert ".subckt kemscfilter " in text
+    assert "xdut  vin vout clk tm ibias vdd 0 kemscfilter" in text
+    assert "build/netlist" not in text.replace("* kemscfilter_", "")
+    assert ".include" not in text.lower()
+
+
+def test_every_parameter_deck_has_a_title():
+    for deck in sorted((ROOT / "benches" / "model").glob("*.sp")):
+        assert deck.read_text().splitlines()[0].startswith("kemscfilter model"), deck.name
+
+
+def test_command_without_signoff():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "kemscfilter.modelbench", "noise"], cwd=ROOT,
+                            env=env, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout.startswith("Error: SIGNOFF_DIR is not set")
+
+
+def test_missing_header(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        extract.Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
