@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kemscfilter import clock, netcap
-from kemscfilter.model import C2_UNITS, Parameters
+from kemscfilter.model import C2_UNITS, Parameters, integrate_density, pole
 from kemscfilter.waveform import MeasureError, read_waveform
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -286,8 +286,6 @@ def resistor_densities(vectors, instance):
 
 
 def buffer_noise(simulator, fclk, f_low):
-    from kemscfilter.model import integrate_density
-
     folder, log = simulator.run_deck("noise")
     if not re.search(r"using sparse", log, re.IGNORECASE) or re.search(r"\bklu\b", log, re.IGNORECASE):
         raise MeasureError("the noise deck did not run on the Sparse solver")
@@ -320,7 +318,6 @@ def parameters(simulator, vdd, temperature, with_injection=True, with_transfer=T
         vin, vout = buffer_transfer(simulator)
         model.transfer_vin, model.transfer_vout = vin.tolist(), vout.tolist()
     if with_injection:
-        from kemscfilter.model import pole
         levels, charges = injection(simulator, pole(model), model.c1 + model.cc, cin + wire, vdd)
         model.injection_vin, model.injection_q = levels.tolist(), charges.tolist()
     return model.check(), core, wire
