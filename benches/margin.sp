@@ -31,14 +31,14 @@ op
 
 * PMOS figures are negative in BSIM4, so both terms are magnitudes
 let margin_min = 10
-foreach device mt1 mt2 mo1 mo2 mo3 mo4 mo5 mo6 mo7 mo8 m1 m2
+foreach device mt1 mt2 mo1 mo2 mo3 mo4 mo5 mo6 mo7 mo8 m1_0 m1_1 m2_0 m2_1
   let margin = abs(@m.xbuffer.x{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuffer.x{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "margin_$device = $&margin"
   if margin < margin_min
     let margin_min = margin
   end
 end
-foreach device m3 m4 m6
+foreach device m3_0 m3_1 m4_0 m4_1 m6
   let margin = @m.xbuffer.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuffer.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   echo "margin_$device = $&margin"
   if margin < margin_min

@@ -7,10 +7,12 @@ E {}
 T {kemscfilter_buffer.sch  two-stage Miller follower for node X} -700 -640 0 0 0.4 0.4 {}
 T {MT1, MT2 tail, 2 bias units for 10 uA. W/L 15 keeps Vdsat low at VIN 0.6 V, ss, -40 C} 0 -490 0 0 0.2 0.2 {}
 T {MO1 to MO8 second-stage source, 8 bias units for 40 uA. L 2 for output resistance} 400 -490 0 0 0.2 0.2 {}
-T {M1, M2 pair, W L 30 um2 for 2.8 mV offset sigma. L 2 for gain and a lower gm} -140 -340 0 0 0.2 0.2 {}
+T {M1, M2 pair, W L 30 um2 for 2.8 mV offset sigma. L 2 for gain and a lower gm.} -140 -340 0 0 0.2 0.2 {}
+T {Each side two halves of W 7.5, drawn ABBA about a common centroid} -140 -355 0 0 0.2 0.2 {}
 T {well on VDD, so the body effect raises Vsg at VIN 0.2 V, ff, 125 C} -140 -325 0 0 0.2 0.2 {}
 T {M3, M4 load, lvt at W/L 7.5 so the pair stays saturated at VIN 0.2 V} -140 -20 0 0 0.2 0.2 {}
-T {120 um2 each for flicker noise and under 1 mV of offset} -140 -5 0 0 0.2 0.2 {}
+T {120 um2 each for flicker noise and under 1 mV of offset.} -140 -5 0 0 0.2 0.2 {}
+T {Each side two halves of W 15, drawn ABBA under the pair} -140 10 0 0 0.2 0.2 {}
 T {M6 second stage, 16 times the load W/L for equal Vgs and no systematic offset} 1060 -40 0 0 0.2 0.2 {}
 T {weak inversion keeps Vdsat under 0.1 V at OUT 0.2 V. L 1.5 for gain} 1060 -25 0 0 0.2 0.2 {}
 T {RZ about 4 kohm, near (1 + CL/Cc)/gm2 at 125 C to cancel the output pole} 640 -290 0 0 0.2 0.2 {}
@@ -202,10 +204,10 @@ C {lab_pin.sym} 1120 -450 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 -420 2 0 {name=l38 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1120 -390 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1120 -420 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -260 0 0 {name=M1
-W=15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -260 0 0 {name=M1_0
+W=7.5
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,10 +222,28 @@ C {lab_pin.sym} -120 -290 0 0 {name=l41 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -160 -260 2 0 {name=l42 sig_type=std_logic lab=INN}
 C {lab_pin.sym} -120 -230 0 0 {name=l43 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} -120 -260 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -260 0 0 {name=M2
-W=15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -260 0 0 {name=M1_1
+W=7.5
 L=2
-nf=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -220 -290 0 0 {name=l66 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -260 -260 2 0 {name=l67 sig_type=std_logic lab=INN}
+C {lab_pin.sym} -220 -230 0 0 {name=l68 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} -220 -260 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 -260 0 0 {name=M2_0
+W=7.5
+L=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -238,10 +258,28 @@ C {lab_pin.sym} 160 -290 0 0 {name=l45 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 -260 2 0 {name=l46 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 160 -230 0 0 {name=l47 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 160 -260 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -100 0 0 {name=M3
-W=30
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -260 0 0 {name=M2_1
+W=7.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 260 -290 0 0 {name=l70 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 220 -260 2 0 {name=l71 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 260 -230 0 0 {name=l72 sig_type=std_logic lab=STAGE1}
+C {lab_pin.sym} 260 -260 0 0 {name=l73 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -100 0 0 {name=M3_0
+W=15
 L=4
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -256,10 +294,28 @@ C {lab_pin.sym} -120 -130 0 0 {name=l49 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} -160 -100 2 0 {name=l50 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} -120 -70 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -120 -100 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -100 0 0 {name=M4
-W=30
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 -100 0 0 {name=M3_1
+W=15
 L=4
-nf=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -220 -130 0 0 {name=l74 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} -260 -100 2 0 {name=l75 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} -220 -70 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -220 -100 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -100 0 0 {name=M4_0
+W=15
+L=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,6 +330,24 @@ C {lab_pin.sym} 160 -130 0 0 {name=l53 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 120 -100 2 0 {name=l54 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 160 -70 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 -100 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -100 0 0 {name=M4_1
+W=15
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 260 -130 0 0 {name=l78 sig_type=std_logic lab=STAGE1}
+C {lab_pin.sym} 220 -100 2 0 {name=l79 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 260 -70 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 -100 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -100 0 0 {name=M6
 W=180
 L=1.5
