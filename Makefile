@@ -24,7 +24,7 @@ build/netlist/kemscfilter.spice: spice/kemscfilter.spice $(NETLISTS)
 # ============================================================================
 # Layout
 # ============================================================================
-DRAWN   := kemscfilter_core
+DRAWN   := kemscfilter_core kemscfilter_clkgen
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -65,7 +65,7 @@ test: pytest signoff
 
 # picture of each drawn cell, committed under doc/ beside its generator
 .PHONY: pictures
-pictures: doc/kemscfilter_core.png
+pictures: doc/kemscfilter_core.png doc/kemscfilter_clkgen.png
 doc/%.png: build/layout/%.gds layout/%_png.py
 	$(PYTHON) layout/$*_png.py
 

@@ -1,0 +1,356 @@
+# ============================================================================
+# kemscfilter_clkgen.tcl  device row and channel of the clock generator
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Lengths in um. One row of devices sits on two met2 rails (VSS at the
+# bottom edge, VDD above it), and a channel of met2 tracks runs above the
+# row. Every terminal reaches its track by a met1 line straight up, so no
+# two lines share an x. The 0.15 um devices are turned so that their source
+# and drain face the rails and the channel, with the gate contact beside
+# them. The long delay devices lie flat.
+
+set vss_y      {0.0 0.5}
+set vdd_y      {0.8 1.3}
+set ptap_y     0.25
+set ntap_y     1.05
+set row_y      2.1
+set well_low   0.72
+set well_high  [expr {$row_y + 0.75}]
+set track_y0   3.25
+set track_pitch 0.55
+set tracks     6
+set top_edge   [expr {$track_y0 + ($tracks - 1) * $track_pitch + 0.5}]
+set margin     0.4
+set gap        0.4
+set stack_step 1.8
+
+# kind  cell  orient  y offset  left  right  well left  well right
+#       gate x  drain x  source x
+set kinds {
+    nn  {nfet_s 270 0.0   -0.495 0.495  0     0      -0.33  0.155  0.155}
+    pn  {pfet_b 90  0.0   -0.725 0.73   -0.74 0.91   -0.56  0.18   0.18}
+    pm  {pfet_t 90  0.0   -0.73  0.725  -0.91 0.74   0.56   -0.18  -0.18}
+    nl  {nfet_l 0   0.155 -2.79  2.91   0     0      0.0    2.78   -2.645}
+    pl  {pfet_l 0   0.18  -1.14  1.26   -1.32 1.32   0.0    1.13   -0.995}
+}
+
+# Devices in row order, P devices grouped under shared wells. A stack pair
+# (pm after pn) shares one net through a met1 step between the two, the top
+# pad of the first to the bottom pad of the second.
+
+# device  kind  gate        drain (up)    source (down)
+set devices {
+    XMPIN   pn  CLK         CLKB          VDD
+    XMNIN   nn  CLK         CLKB          VSS
+    XMN1NC  nn  CLKB        NOR1          VSS
+    XMN1NF  nn  PHI2        NOR1          VSS
+    XMP1NC  pn  CLKB        -             VDD
+    XMP1NF  pm  PHI2        NOR1          -
+    XMP1D1  pl  NOR1        DELAY1_MID    VDD
+    XMN1D1  nl  NOR1        DELAY1_MID    VSS
+    XMN1D2  nl  DELAY1_MID  DELAY1        VSS
+    XMP1D2  pl  DELAY1_MID  DELAY1        VDD
+    XMP1GT  pn  TM          -             VDD
+    XMP1GD  pm  DELAY1      DRIVE1        -
+    XMP1DR  pn  DRIVE1      PHI1          VDD
+    XMN1GD  nn  DELAY1      DRIVE1        VSS
+    XMN1GT  nn  TM          DRIVE1        VSS
+    XMN1DR  nn  DRIVE1      PHI1          VSS
+    XMN1CP  nn  PHI1        PHI1B         VSS
+    XMP1CP  pn  PHI1        PHI1B         VDD
+    XMP2NC  pn  CLK         -             VDD
+    XMP2NF  pm  PHI1        NOR2          -
+    XMP2D1  pl  NOR2        DELAY2_MID    VDD
+    XMN2NC  nn  CLK         NOR2          VSS
+    XMN2NF  nn  PHI1        NOR2          VSS
+    XMN2D1  nl  NOR2        DELAY2_MID    VSS
+    XMN2D2  nl  DELAY2_MID  DELAY2        VSS
+    XMP2D2  pl  DELAY2_MID  DELAY2        VDD
+    XMP2GT  pn  TM          -             VDD
+    XMP2GD  pm  DELAY2      DRIVE2        -
+    XMP2DR  pn  DRIVE2      PHI2          VDD
+    XMP2CP  pn  PHI2        PHI2B         VDD
+    XMN2GD  nn  DELAY2      DRIVE2        VSS
+    XMN2GT  nn  TM          DRIVE2        VSS
+    XMN2DR  nn  DRIVE2      PHI2          VSS
+    XMN2CP  nn  PHI2        PHI2B         VSS
+}
+
+# Nets that follow each other along the row take turns on tracks 0 and 1.
+# net  track
+set track {
+    CLKB        0
+    DELAY1_MID  0
+    DRIVE1      0
+    NOR2        0
+    DELAY2      0
+    NOR1        1
+    DELAY1      1
+    PHI1B       1
+    DELAY2_MID  1
+    DRIVE2      1
+    PHI1        2
+    PHI2B       2
+    TM          3
+    CLK         4
+    PHI2        5
+}
+
+# Each output pin continues one drain line to the top edge, each input pin
+# one gate line to the bottom edge.
+set top_pins    {PHI1 XMN1DR PHI1B XMP1CP PHI2 XMN2DR PHI2B XMN2CP}
+set bottom_pins {CLK XMPIN TM XMN1GT}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    set grid 0.005
+    foreach name {x1 y1 x2 y2} {
+        set $name [expr {round([set $name] / $grid) * $grid}]
+    }
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+# met1 line of 0.26 um at x from y1 to y2
+proc line {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# via1 at (x, y), with met1 and met2 carried 0.03 um past it along y
+proc via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# tap contact at (x, y) onto the li strip below
+proc tap {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc track_y {net} {
+    expr {$::track_y0 + [dict get $::track $net] * $::track_pitch}
+}
+
+proc rail_y {net} {
+    if {$net eq "VDD"} { return $::ntap_y }
+    return $::ptap_y
+}
+
+# ----------------------------------------------------------------------------
+# Generator cells
+# ----------------------------------------------------------------------------
+# The 0.15 um devices carry their gate contact at the end away from the
+# channel side once turned, pfet_b and pfet_t on opposite ends for the
+# stack pairs.
+
+set cell(nfet_s) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+                      w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(pfet_b) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+                      w 0.84 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1]
+set cell(pfet_t) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+                      w 0.84 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(nfet_l) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+                      w 0.42 l 5 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(pfet_l) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+                      w 0.42 l 1.7 nf 1 m 1 guard 0 topc 1 botc 0]
+
+cellname create kemscfilter_clkgen
+load kemscfilter_clkgen
+
+# ----------------------------------------------------------------------------
+# Device row
+# ----------------------------------------------------------------------------
+
+set x ""
+set previous ""
+set wells {}
+foreach {name kind gate drain source} $devices {
+    lassign [dict get $kinds $kind] generator orient dy left right well_left well_right
+    set is_p [string match p* $kind]
+
+    if {$x eq ""} {
+        set x [expr {$margin - $left}]
+    } elseif {$kind eq "pm"} {
+        set x [expr {$x + $stack_step}]
+    } else {
+        lassign [dict get $kinds $previous] - - - - prev_right - prev_well_right
+        set was_p [string match p* $previous]
+        if {$was_p && !$is_p} {
+            set x [expr {$x + $prev_well_right + $gap - $left}]
+        } elseif {!$was_p && $is_p} {
+            set x [expr {$x + $prev_right + $gap - $well_left}]
+        } else {
+            set x [expr {$x + $prev_right + $gap - $left}]
+        }
+    }
+    place $cell($generator) $name $x [expr {$row_y + $dy}] $orient
+    set at($name) $x
+    set kind_of($name) $kind
+
+    # shared wells of neighbouring P devices
+    if {$is_p} {
+        set low  [expr {$x + $well_left}]
+        set high [expr {$x + $well_right}]
+        if {[llength $wells] && [string match p* $previous]} {
+            lset wells end 1 $high
+        } else {
+            lappend wells [list $low $high]
+        }
+    }
+    set previous $kind
+}
+set right_edge [expr {$x + [lindex [dict get $kinds $previous] 4] + $margin}]
+
+# ----------------------------------------------------------------------------
+# Rails, wells and taps
+# ----------------------------------------------------------------------------
+
+rect m2 0 [lindex $vss_y 0] $right_edge [lindex $vss_y 1]
+rect m2 0 [lindex $vdd_y 0] $right_edge [lindex $vdd_y 1]
+
+foreach layer {psubdiff li} {
+    rect $layer 0.2 [expr {$ptap_y - 0.085}] [expr {$right_edge - 0.2}] [expr {$ptap_y + 0.085}]
+}
+rect psubdiffcont 0.4 [expr {$ptap_y - 0.085}] [expr {$right_edge - 0.4}] [expr {$ptap_y + 0.085}]
+
+foreach well $wells {
+    lassign $well low high
+    rect nwell $low $well_low $high $well_high
+    foreach layer {nsubdiff li} {
+        rect $layer [expr {$low + 0.25}] [expr {$ntap_y - 0.085}] \
+                    [expr {$high - 0.25}] [expr {$ntap_y + 0.085}]
+    }
+    rect nsubdiffcont [expr {$low + 0.45}] [expr {$ntap_y - 0.085}] \
+                      [expr {$high - 0.45}] [expr {$ntap_y + 0.085}]
+}
+
+# ----------------------------------------------------------------------------
+# Terminals
+# ----------------------------------------------------------------------------
+# Gate lines of the turned devices start at the contact beside the gate,
+# those of the flat devices at the contact above it. A source on a rail
+# goes down to a via and a tap contact, and one on the VSS rail passes
+# under the VDD rail.
+
+set bottom_pin [dict create {*}[lreverse $bottom_pins]]
+set top_pin    [dict create {*}[lreverse $top_pins]]
+set reach [dict create]
+
+proc reach {net x} {
+    dict lappend ::reach $net $x
+}
+
+foreach {name kind gate drain source} $devices {
+    lassign [dict get $kinds $kind] - - - - - - - gate_x drain_x source_x
+    set x $at($name)
+    set flat [expr {$kind eq "nl" || $kind eq "pl"}]
+
+    # gate
+    set gx [expr {$x + $gate_x}]
+    if {$flat} {
+        set g_low [expr {$row_y + ($kind eq "nl" ? 0.37 : 0.415)}]
+    } else {
+        set g_low [expr {$row_y - 0.145}]
+    }
+    if {$gate eq "VSS" || $gate eq "VDD"} {
+        line $gx [rail_y $gate] [expr {$g_low + 0.23}]
+        via $gx [rail_y $gate]
+    } else {
+        set y [track_y $gate]
+        if {[dict exists $bottom_pin $name]} { set g_low 0.0 }
+        line $gx $g_low [expr {$y + 0.16}]
+        via $gx $y
+        reach $gate $gx
+    }
+
+    # drain
+    set dx [expr {$x + $drain_x}]
+    set d_low [expr {$row_y + ($flat ? -0.21 : 0.105)}]
+    if {$drain ne "-"} {
+        set y [track_y $drain]
+        set d_high [expr {$y + 0.16}]
+        if {[dict exists $top_pin $name]} { set d_high $top_edge }
+        line $dx $d_low $d_high
+        via $dx $y
+        reach $drain $dx
+    }
+
+    # source
+    set sx [expr {$x + $source_x}]
+    set s_high [expr {$row_y + ($flat ? 0.21 : -0.105)}]
+    if {$source ne "-"} {
+        set y [rail_y $source]
+        line $sx [expr {$y - 0.16}] $s_high
+        via $sx $y
+        tap $sx $y
+    }
+}
+
+# stack pairs: top pad of the first to the bottom pad of the second
+foreach {name kind gate drain source} $devices {
+    if {$kind ne "pm"} continue
+    set x2 $at($name)
+    set x1 [expr {$x2 - $stack_step}]
+    rect m1 [expr {$x1 + 0.5}]  [expr {$row_y + 0.105}] [expr {$x1 + 1.04}] [expr {$row_y + 0.335}]
+    rect m1 [expr {$x1 + 0.76}] [expr {$row_y - 0.335}] [expr {$x1 + 1.04}] [expr {$row_y + 0.335}]
+    rect m1 [expr {$x1 + 0.76}] [expr {$row_y - 0.335}] [expr {$x2 - 0.5}]  [expr {$row_y - 0.105}]
+}
+
+# ----------------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------------
+
+dict for {net xs} $reach {
+    set y  [track_y $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make $index
+}
+
+set index 1
+foreach {net name} $bottom_pins {
+    set x [expr {$at($name) + [lindex [dict get $kinds $kind_of($name)] 7]}]
+    pin $net m1 [expr {$x - 0.13}] 0.0 [expr {$x + 0.13}] 0.3 $index
+    incr index
+}
+foreach {net name} $top_pins {
+    set x [expr {$at($name) + [lindex [dict get $kinds $kind_of($name)] 8]}]
+    pin $net m1 [expr {$x - 0.13}] [expr {$top_edge - 0.3}] [expr {$x + 0.13}] $top_edge $index
+    incr index
+}
+pin VDD m2 0.0 [lindex $vdd_y 0] 0.5 [lindex $vdd_y 1] $index
+pin VSS m2 0.0 [lindex $vss_y 0] 0.5 [lindex $vss_y 1] [incr index]
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+puts "kemscfilter_clkgen [format %.2f $right_edge] x [format %.2f $top_edge] um"
+select top cell
+writeall force {*}[lmap generator [array names cell] {set cell($generator)}] kemscfilter_clkgen
+gds write kemscfilter_clkgen
+quit -noprompt
