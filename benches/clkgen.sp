@@ -25,11 +25,25 @@ rclk    clk_src clk    100
 
 xdut clk tm phi1 phi1b phi2 phi2b vdd vss kemscfilter_clkgen
 
-* switch gates of the core, 3 fF each, plus 10 fF of wire
-cphi1   phi1    0      16f
-cphi1b  phi1b   0      13f
-cphi2   phi2    0      16f
-cphi2b  phi2b   0      16f
+* ----------------------------------------------------------------------------
+* Load: switch row of the core and the top's phase routes
+* ----------------------------------------------------------------------------
+* The channels sit on one node held near mid-input, as CTOP and X are.
+vrow    row     0      0.4
+
+xs1_0   row  phi1   row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_1   row  phi1   row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1     row  phi1b  row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_0   row  phi2   row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_1   row  phi2   row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2c    row  phi2b  row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2x    row  phi2b  row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* routes estimated in the top, raised once the top is drawn
+cw_phi1   phi1    vss    15f
+cw_phi1b  phi1b   vss    15f
+cw_phi2   phi2    vss    15f
+cw_phi2b  phi2b   vss    15f
 
 .tran 0.1n {tstart+4*period}
 .save v(phi1) v(phi1b) v(phi2) v(phi2b) i(vdd)
