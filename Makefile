@@ -24,7 +24,7 @@ build/netlist/kemscfilter.spice: spice/kemscfilter.spice $(NETLISTS)
 # ============================================================================
 # Layout
 # ============================================================================
-DRAWN   := kemscfilter_core kemscfilter_buffer kemscfilter_bias
+DRAWN   := kemscfilter_core kemscfilter_buffer kemscfilter_bias kemscfilter_clkgen
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
