@@ -24,7 +24,8 @@ build/netlist/kemscfilter.spice: spice/kemscfilter.spice $(NETLISTS)
 # ============================================================================
 # Layout
 # ============================================================================
-DRAWN   := kemscfilter_core kemscfilter_buffer kemscfilter_bias kemscfilter_clkgen
+LEAVES  := kemscfilter_core kemscfilter_buffer kemscfilter_bias kemscfilter_clkgen
+DRAWN   := $(LEAVES) kemscfilter
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -36,6 +37,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 \
 	  || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout $@ was not written"; exit 1; }
+
+# the top cell reads the leaves' .mag files and their port labels
+build/layout/kemscfilter.gds: $(LEAVES:%=build/layout/%.gds)
 
 # ============================================================================
 # Set-up, main job, tests and sign-off
@@ -55,10 +59,12 @@ main: deps netlist layout
 pytest: deps
 	$(PYTHON) -m pytest -q
 
+# bash's time counts the CPU of every simulation that signoff waits for
 signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  bash -c 'TIMEFORMAT="== $$0: %R s wall, %U s user CPU, %S s system CPU"; \
+	           time signoff run "$$0"' $$config || exit 1; \
 	done
 
 test: pytest signoff
@@ -125,7 +131,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model
+.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -205,6 +211,19 @@ ctop_dummy_removed:
 	$(call record, cd $(VARIANT) && \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner tt$(,)ff --at vin=0.4 --schematic --out build/runs/testmode -j 2))
 
+# The model under the C1 fault: the model's own f-3dB moves with the
+# transistors', because its parameters come from the faulty core.
+FAULT_COPY := build/variants/c1_unit_open
+fault_model:
+	@rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY) build/runs
+	rsync -a --exclude build --exclude .git --exclude runs ./ $(FAULT_COPY)/
+	patch -d $(FAULT_COPY) -p1 --quiet < tests/faults/c1_unit_open.patch
+	$(MAKE) -C $(FAULT_COPY) netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml agree --corner tt --out build/runs/agree.intact -j 1); \
+	  cd $(FAULT_COPY) && \
+	  $(call simulate,signoff/kemscfilter.toml agree --corner tt --out build/runs/agree.fault -j 1))
+
 # ============================================================================
 # Datasheet curves at the typical corner, recorded under runs/
 # ============================================================================
@@ -222,3 +241,18 @@ curves: netlist layout
 	$(PYTHON) -m kemscfilter.plot $(CURVE_STEP) doc/step_response.png --vdd 1.8 --fclk 1e6
 	$(PYTHON) -m kemscfilter.curves tuning build/runs/curves.step.log doc/tuning.png
 	$(PYTHON) -m kemscfilter.curves response build/runs/curves.sweep.log doc/response.png --fclk 1e6
+
+# estimated wire loads of the hand-written top against the drawn routes
+EXTRACTED := build/extracted
+routes: netlist layout
+	$(call record, \
+	  for pair in kemscfilter_top:kemscfilter kemscfilter_core:kemscfilter_core \
+	              kemscfilter_buffer:kemscfilter_buffer kemscfilter_buffer:kemscfilter_bias \
+	              kemscfilter_clkgen:kemscfilter_clkgen; do \
+	    echo "$$ signoff extract signoff/$${pair%%:*}.toml $${pair##*:}"; \
+	    signoff extract signoff/$${pair%%:*}.toml $${pair##*:} > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
+	  done; \
+	  echo "$$ $(PYTHON) -m kemscfilter.routes $(EXTRACTED)/kemscfilter.spice spice/kemscfilter.spice ..."; \
+	  $(PYTHON) -m kemscfilter.routes $(EXTRACTED)/kemscfilter.spice spice/kemscfilter.spice \
+	    $(EXTRACTED)/kemscfilter_clkgen.spice $(EXTRACTED)/kemscfilter_core.spice \
+	    $(EXTRACTED)/kemscfilter_buffer.spice $(EXTRACTED)/kemscfilter_bias.spice || exit 1)
