@@ -131,7 +131,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model
+.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -210,6 +210,26 @@ ctop_dummy_removed:
 	$(MAKE) -C $(VARIANT) netlist
 	$(call record, cd $(VARIANT) && \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner tt$(,)ff --at vin=0.4 --schematic --out build/runs/testmode -j 2))
+
+# Everything on X besides C2, and two buffer variants that would lower it:
+# the pair's well on its source and the pair at half its gate area.
+CX_VARIANTS := pair_well_on_source pair_half_area
+cx_attempts: netlist layout
+	@for variant in $(CX_VARIANTS); do \
+	  rm -rf build/variants/$$variant && mkdir -p build/variants/$$variant && \
+	  rsync -a --exclude build --exclude .git --exclude runs ./ build/variants/$$variant/ && \
+	  patch -d build/variants/$$variant -p1 --quiet < benches/variants/$$variant.patch && \
+	  $(MAKE) -s -C build/variants/$$variant netlist || exit 1; \
+	done
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml bufcap --corner tt$(,)ss$(,)ff --out build/runs/cx.bufcap -j 3); \
+	  $(call simulate,signoff/kemscfilter.toml agree --corner tt --out build/runs/cx.agree -j 1); \
+	  for variant in $(CX_VARIANTS); do \
+	    echo "== variant $$variant (benches/variants/$$variant.patch)$(,) buffer and bias from the schematic"; \
+	    ( cd build/variants/$$variant && \
+	      $(call simulate,signoff/kemscfilter.toml bufcap --corner tt$(,)ss$(,)ff --schematic --out build/runs/bufcap -j 3); \
+	      $(call simulate,benches/crossings.toml margin --corner ff_low_hot --at vin=0.2$(,)0.6 --schematic --out build/runs/margin -j 2) ) || exit 1; \
+	  done)
 
 # The model under the C1 fault: the model's own f-3dB moves with the
 # transistors', because its parameters come from the faulty core.
