@@ -257,10 +257,13 @@ curves: netlist layout
 	  $(call simulate,signoff/kemscfilter.toml step --corner tt --at fclk=$(CURVE_CLOCKS) --samples 0 --out build/runs/curves.step -j $(JOBS)); \
 	  cp $(RUNS_LOG) build/runs/curves.step.log; \
 	  $(call simulate,signoff/kemscfilter.toml sweep --corner tt --at ratio=$(SWEEP_RATIOS) --out build/runs/curves.sweep -j $(JOBS)); \
-	  cp $(RUNS_LOG) build/runs/curves.sweep.log)
+	  cp $(RUNS_LOG) build/runs/curves.sweep.log; \
+	  $(call simulate,signoff/kemscfilter.toml agree --corner tt --out build/runs/curves.agree -j 1); \
+	  cp $(RUNS_LOG) build/runs/curves.agree.log)
 	$(PYTHON) -m kemscfilter.plot $(CURVE_STEP) doc/step_response.png --vdd 1.8 --fclk 1e6
 	$(PYTHON) -m kemscfilter.curves tuning build/runs/curves.step.log doc/tuning.png
-	$(PYTHON) -m kemscfilter.curves response build/runs/curves.sweep.log doc/response.png --fclk 1e6
+	$(PYTHON) -m kemscfilter.curves response build/runs/curves.sweep.log doc/response.png --fclk 1e6 \
+	  --model-log build/runs/curves.agree.log
 
 # estimated wire loads of the hand-written top against the drawn routes
 EXTRACTED := build/extracted

@@ -132,7 +132,8 @@ def main(argv=None):
     parser.add_argument("log", help="output of signoff sim")
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--fclk", type=float, default=1e6, help="response: clock (Hz)")
-    parser.add_argument("--model-alpha", type=float, help="response: the model's alpha_eff")
+    parser.add_argument("--model-log", help="response: signoff sim output of the agree bench, "
+                        "whose alpha_eff is the model's pole")
     arguments = parser.parse_args(argv)
 
     def lines():
@@ -141,7 +142,11 @@ def main(argv=None):
             tuning_figure(runs, arguments.output)
         else:
             runs = read_runs(arguments.log, "sweep")
-            response_figure(runs, arguments.output, arguments.fclk, arguments.model_alpha)
+            alpha = None
+            if arguments.model_log:
+                model = read_runs(arguments.model_log, "agree")
+                alpha = column(model, "figures", "alpha_eff")[0]
+            response_figure(runs, arguments.output, arguments.fclk, alpha)
         return [f"{arguments.output}: {len(runs)} runs"]
 
     return print_report(lines)

@@ -49,6 +49,13 @@ def test_sampled_gain_known_answers():
 def test_figures_are_written(tmp_path):
     assert curves.main(["tuning", str(CASES / "step.log"), str(tmp_path / "tuning.png")]) == 0
     assert curves.main(["response", str(CASES / "sweep.log"), str(tmp_path / "response.png"),
-                        "--model-alpha", "14.9"]) == 0
+                        "--model-log", str(CASES / "agree.log")]) == 0
     assert (tmp_path / "tuning.png").stat().st_size > 1000
     assert (tmp_path / "response.png").stat().st_size > 1000
+
+
+def test_model_log_without_agree_run(tmp_path):
+    status = curves.main(["response", str(CASES / "sweep.log"), str(tmp_path / "response.png"),
+                          "--model-log", str(CASES / "step.log")])
+    assert status == 1
+    assert not (tmp_path / "response.png").exists()
