@@ -131,11 +131,21 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts
+.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
 	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
+	done)
+
+# every configuration whole, with each item and the time of each run
+signoff_runs: netlist layout
+	$(call record, for config in $(CONFIGS); do \
+	  echo "$$ signoff run $$config -v"; \
+	  bash -c 'TIMEFORMAT="== $$0: %R s wall$(,) %U s user CPU$(,) %S s system CPU"; \
+	           time signoff run "$$0" -v' $$config > $(RUNS_LOG) 2>&1; status=$$?; \
+	  cat $(RUNS_LOG); \
+	  [ $$status -eq 0 ] || exit 1; \
 	done)
 
 # mismatch at ss, 1.62 V: 300 samples cold, 100 hot
