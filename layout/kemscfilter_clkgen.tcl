@@ -27,6 +27,9 @@ set margin     0.4
 set gap        0.4
 set stack_step 1.8
 
+# bottom of the gate contact strip of the flat devices, above the row
+set gate_contact_y {nl 0.37 nw 0.46 pl 0.415}
+
 # kind  cell  orient  y offset  left  right  well left  well right
 #       gate x  drain x  source x
 set kinds {
@@ -34,6 +37,7 @@ set kinds {
     pn  {pfet_b 90  0.0   -0.725 0.73   -0.74 0.91   -0.56  0.18   0.18}
     pm  {pfet_t 90  0.0   -0.73  0.725  -0.91 0.74   0.56   -0.18  -0.18}
     nl  {nfet_l 0   0.155 -2.79  2.91   0     0      0.0    2.78   -2.645}
+    nw  {nfet_w 0   0.155 -2.79  2.91   0     0      0.0    2.78   -2.645}
     pl  {pfet_l 0   0.18  -1.14  1.26   -1.32 1.32   0.0    1.13   -0.995}
 }
 
@@ -50,7 +54,7 @@ set devices {
     XMP1NC  pn  CLKB        -             VDD
     XMP1NF  pm  PHI2        NOR1          -
     XMP1D1  pl  NOR1        DELAY1_MID    VDD
-    XMN1D1  nl  NOR1        DELAY1_MID    VSS
+    XMN1D1  nw  NOR1        DELAY1_MID    VSS
     XMN1D2  nl  DELAY1_MID  DELAY1        VSS
     XMP1D2  pl  DELAY1_MID  DELAY1        VDD
     XMP1GT  pn  TM          -             VDD
@@ -66,7 +70,7 @@ set devices {
     XMP2D1  pl  NOR2        DELAY2_MID    VDD
     XMN2NC  nn  CLK         NOR2          VSS
     XMN2NF  nn  PHI1        NOR2          VSS
-    XMN2D1  nl  NOR2        DELAY2_MID    VSS
+    XMN2D1  nw  NOR2        DELAY2_MID    VSS
     XMN2D2  nl  DELAY2_MID  DELAY2        VSS
     XMP2D2  pl  DELAY2_MID  DELAY2        VDD
     XMP2GT  pn  TM          -             VDD
@@ -165,6 +169,8 @@ set cell(pfet_t) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
                       w 0.84 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
 set cell(nfet_l) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
                       w 0.42 l 5 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(nfet_w) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+                      w 0.6 l 5 nf 1 m 1 guard 0 topc 1 botc 0]
 set cell(pfet_l) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
                       w 0.42 l 1.7 nf 1 m 1 guard 0 topc 1 botc 0]
 
@@ -257,12 +263,12 @@ proc reach {net x} {
 foreach {name kind gate drain source} $devices {
     lassign [dict get $kinds $kind] - - - - - - - gate_x drain_x source_x
     set x $at($name)
-    set flat [expr {$kind eq "nl" || $kind eq "pl"}]
+    set flat [dict exists $gate_contact_y $kind]
 
     # gate
     set gx [expr {$x + $gate_x}]
     if {$flat} {
-        set g_low [expr {$row_y + ($kind eq "nl" ? 0.37 : 0.415)}]
+        set g_low [expr {$row_y + [dict get $gate_contact_y $kind]}]
     } else {
         set g_low [expr {$row_y - 0.145}]
     }
