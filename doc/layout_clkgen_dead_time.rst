@@ -33,11 +33,44 @@ the wiring capacitors taken out of the extracted netlist, the dead time at
 ss and 125 C is 9.75 ns. Taking out those of DELAY1 and DELAY2 alone gives
 11.65 ns, and those of the two middle nodes alone 11.59 ns.
 
-The fix is not made yet. Shorter tracks for the four delay nodes (the
-second delay stage placed beside the gate stage it drives) and wider
-spacing to the tracks beside them are the first step. Shorter delay
-devices would also bring the dead time under 12 ns, but they cost gap at
-ff and -40 C, which is 4.82 ns extracted against the 3 ns minimum.
+Layout alone cannot close the 1.65 ns. With every coupling capacitor
+between neighbouring nodes of a chain taken out of the extracted netlist
+(NOR to DELAY_MID, DELAY_MID to DELAY and DELAY to DRIVE, in both chains),
+the dead time at ss and 125 C is still 11.98 ns. Spacing and shorter
+tracks can only remove part of that coupling, and the wire to VSS of the
+middle nodes is mostly the gate contact strip of the L = 5 um devices.
+
+Fix
+===
+
+The first delay nfet of each chain (MN1D1, MN2D1) is widened from 0.42 to
+0.6 um at L = 5 um. It pulls DELAY_MID down on the edge that sets the gap,
+and its extra gate load falls on NOR1 and NOR2, which are driven by the
+0.15 um NOR devices. The width grows along y only, so the row, the
+channel, the cell size (79.0 x 6.5 um) and every port position are
+unchanged. The layout script draws the device as its own kind (nw) with
+the gate contact strip 0.09 um higher.
+
+The figures below come from the same bench after the fix. The schematic
+gap at ff and -40 C sets the lower bound on the width.
+
+==========  =========  =========  ==========  ==========
+Corner      Gap        Gap        Dead time   Dead time
+            schematic  extracted  schematic   extracted
+==========  =========  =========  ==========  ==========
+tt          5.14 ns    6.87 ns    5.15 ns     7.03 ns
+ss          6.49 ns    9.10 ns    6.49 ns     9.29 ns
+ff          4.77 ns    6.23 ns    4.78 ns     6.36 ns
+ff, -40 C   3.27 ns    4.32 ns    3.28 ns     4.41 ns
+ss, 125 C   8.48 ns    11.43 ns   8.48 ns     11.68 ns
+==========  =========  =========  ==========  ==========
+
+The extracted figures come from
+``signoff sim signoff/kemscfilter.toml clkgen --corner tt,ss,ff -j 2`` and
+``signoff sim benches/crossings.toml clkgen --corner ss_hot,ff_cold -j 2``,
+and the schematic figures from the same commands with ``--schematic``.
+The cell passes ``signoff run signoff/kemscfilter_clkgen.toml`` and the
+top cell stays DRC and LVS clean.
 
 The failure was shown by signoff sim of the clkgen bench on the extracted
 cell (signoff/kemscfilter.toml, corner ss at temp=125), and the split by
