@@ -40,6 +40,10 @@ the dead time at ss and 125 C is still 11.98 ns. Spacing and shorter
 tracks can only remove part of that coupling, and the wire to VSS of the
 middle nodes is mostly the gate contact strip of the L = 5 um devices.
 
+The failure was shown by signoff sim of the clkgen bench on the extracted
+cell (signoff/kemscfilter.toml, corner ss at temp=125), and the split by
+rerunning that deck with the wiring capacitors of one net pair removed.
+
 Fix
 ===
 
@@ -71,7 +75,3 @@ The extracted figures come from
 and the schematic figures from the same commands with ``--schematic``.
 The cell passes ``signoff run signoff/kemscfilter_clkgen.toml`` and the
 top cell stays DRC and LVS clean.
-
-The failure was shown by signoff sim of the clkgen bench on the extracted
-cell (signoff/kemscfilter.toml, corner ss at temp=125), and the split by
-rerunning that deck with the wiring capacitors of one net pair removed.
