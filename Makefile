@@ -241,13 +241,13 @@ cx_attempts: netlist layout
 	      $(call simulate,benches/crossings.toml margin --corner ff_low_hot --at vin=0.2$(,)0.6 --schematic --out build/runs/margin -j 2) ) || exit 1; \
 	  done)
 
-# The model under the C1 fault: the model's own f-3dB moves with the
-# transistors', because its parameters come from the faulty core.
-FAULT_COPY := build/variants/c1_unit_open
+# The model under the S2 dummy fault: the model's offset moves with the
+# transistors', because its injection term comes from the faulty core.
+FAULT_COPY := build/variants/s2_dummy_phase
 fault_model:
 	@rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY) build/runs
 	rsync -a --exclude build --exclude .git --exclude runs ./ $(FAULT_COPY)/
-	patch -d $(FAULT_COPY) -p1 --quiet < tests/faults/c1_unit_open.patch
+	patch -d $(FAULT_COPY) -p1 --quiet < tests/faults/s2_dummy_phase.patch
 	$(MAKE) -C $(FAULT_COPY) netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml agree --corner tt --out build/runs/agree.intact -j 1); \

@@ -21,16 +21,19 @@ and the drawn capacitor ratio, and the design has no trim.
                                                                                  ^
     IBIAS (5 uA drawn) --> [bias] --------------- VBP ---------------------------+
 
-The leaf cells are xschem schematics in `xschem/`, and the top level
-`spice/kemscfilter.spice` is written by hand with estimated wire loads on the
-nets between the blocks.
+The leaf cells are xschem schematics in `xschem/`, each drawn by a Magic Tcl
+script in `layout/`. The top level `spice/kemscfilter.spice` is written by
+hand with estimated wire loads on the nets between the blocks, and the top
+cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
+`doc/datasheet.md`.
 
 | Cell | Ports | Contents |
 |------|-------|----------|
 | kemscfilter_clkgen | CLK TM PHI1 PHI1B PHI2 PHI2B VDD VSS | input inverter, cross-coupled NOR2 pair with long-L delay inverters, TM gating, phase drivers and complement inverters |
 | kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
-| kemscfilter_buffer | INP INN OUT VBP VDD VSS | pfet_01v8_lvt pair (W L = 30 um2), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor |
+| kemscfilter_buffer | INP INN OUT VBP VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor |
 | kemscfilter_bias | IBIAS VBP VDD VSS | PMOS diode and an RC filter on VBP |
+| kemscfilter | VIN VOUT CLK TM IBIAS VDD VSS | the four leaves and the routes between them |
 
 The buffer's inverting input INN is a port of its own so that the loop-gain
 bench can break the loop. The top level ties INN to OUT beside the buffer.
@@ -48,48 +51,44 @@ trim takes it out later.
 
 ## 3 Results
 
-Each figure is the worst over the corners that its row names: tt (1.80 V,
-27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 125 C, res and
-cap low). Two runs of `signoff run signoff/kemscfilter.toml` give them:
+The table follows section 4 of the datasheet. Each figure is the worst over
+the corners that its row names: tt (1.80 V, 27 C), ss (1.62 V, -40 C, res
+and cap high) and ff (1.98 V, 125 C, res and cap low). They come from one
+`signoff run` of each configuration at revision 76bc01e (`make
+signoff_runs`, runs/signoff_runs.txt), and every configuration ends SIGNOFF
+PASS. "Leaves extracted" means that the core, buffer, bias and clock
+generator are simulated from their extracted layouts and the routes between
+them from the estimates of the hand-written top, each at least its drawn
+route (runs/routes.txt). "Top extracted" is the whole drawn top cell,
+extracted flat.
 
-- schematic: revision 9da7873, every cell from its schematic netlist (the
-  leaf netlists with junction areas and the top with estimated wire loads);
-- core extracted, top routes estimated: revision 3855e7b with `--only spec`,
-  the drawn core extracted, the buffer, bias and clock generator from their
-  schematics, and the routes between blocks still estimated in the top.
+| Row | Limit | Typical (tt) | Worst | Where | Netlist |
+|-----|-------|--------------|-------|-------|---------|
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.89 % | +0.98 % | ff | leaves extracted |
+| top_f3db, the same on the whole drawn top | within 5 % | +0.96 % | +1.11 % | ff | top extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.89 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
+| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.03 mV, -0.11 mV | -0.46 mV | ff, 0.6 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.02 mV | +0.21 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.48 mV | 125 C, sample 21 | leaves extracted |
+| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 27 | leaves extracted |
+| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | leaves extracted |
+| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.2 uA | 59.2 uA | tt | leaves extracted |
+| noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.08 % | -0.10 % | ss | model against leaves extracted |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.6 dB | ss | model |
+| core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.03 % | ff | core extracted |
+| buffer_phase_margin, buffer and bias alone | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | buffer and bias extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.87 ns | 6.23 ns | ff | clock generator extracted |
 
-| Row | Limit | Schematic | Core extracted, top routes estimated | Where (extracted) |
-|-----|-------|-----------|--------------------------------------|-------------------|
-| f3db, f-3dB against the equation at 1 MHz | within 5 % | +0.16 % | +1.10 % | ff |
-| tuning, at 0.25 and 2 MHz | within 5 % | +0.15 % | +0.96 % | tt, 0.25 MHz |
-| atten, 0.45 fs tone below DC | at least 27 dB | 29.7 dB | 29.7 dB | ff |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.33 mV | -0.34 mV | ff, 0.6 V |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.16 mV | +0.16 mV | ff |
-| mc_offset, 40 samples at ss, -40 and 125 C | within 15 mV | +9.19 mV | +9.14 mV | -40 C, sample 8 |
-| mc_f3db, 40 samples at ss, -40 and 125 C | within 5 % | +0.25 % | +0.96 % | 125 C, sample 27 |
-| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 80.1 deg | 80.1 deg | ff, 0.6 V |
-| supply, tt, 1.8 V, 1 MHz | at most 100 uA | 59.0 uA | 59.1 uA | tt |
-| noise, model | at most 200 uV rms | not measured | not measured | the model is not built yet |
-| agreement, model against transistors | within 2 % | not measured | not measured | the model is not built yet |
-| thd (stretch), model | at most -60 dB | not measured | not measured | the model is not built yet |
-
-The rows of the drawn blocks run on their own configurations:
-core_f3db on the extracted core alone is +0.93 to +1.03 % (signoff run
-signoff/kemscfilter_core.toml, SIGNOFF PASS); buffer_phase_margin,
-clkgen_gap and top_f3db run on schematics until those blocks are drawn.
-
-The drawn core moves f-3dB up by about 0.9 %: it adds 8.7 fF of wiring on
-CTOP, which counts as C1, and 77 fF on X, which counts as C2
-(runs/core_extracted.txt). With the core extracted the 40 mismatch samples
-give a mean offset of 0.0 mV at -40 C and -0.2 mV at 125 C with a sigma of
-3.0 mV, and the 300-sample run outside CI (runs/mc300.txt) gives a sigma of
-2.8 mV at -40 C and 2.9 mV at 125 C (100 samples), so abs(mean) + 3.75 sigma
-is at most 11.2 mV. The buffer keeps at least 74 mV of Vds - Vdsat on every
-device at both input ends, at every corner and crossing (runs/margin.txt,
-runs/crossings.txt, schematic of the buffer). The leakage that C1 carries
-back at ff, 125 C and 0.25 MHz is 0.55 mV with the core extracted, over the
-plan's 0.3 mV budget (doc/core_leakage.rst). Items not built yet and misses
-are listed in `signoff/pending`.
+The noise figure is an estimate from .noise plus kT/C, and says so in its
+bench, because ngspice has no periodic noise analysis. The thd row is a
+stretch row. Each of the planted faults is caught at all three corners:
+one C1 unit open (f3db, -47.9 % at ss), S2's CTOP dummy on PHI2 (tm_offset,
+-4.74 mV at ff), TM forcing PHI1 only (tm_offset, -396 mV at ss) and a
+missing via on one C1 unit (core_f3db, -47.4 % at ss). Three budgets of the
+plan are missed while the rows that they protect are met (datasheet,
+section 9), and `signoff/pending` lists them.
 
 ## 4 Use
 
@@ -99,11 +98,11 @@ with xschem, ngspice 45, Magic, Netgen, KLayout and the SKY130 kit in
 off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 On a fresh machine two commands do all the set-up. The first runs the main
-job at the typical corner (the step and tone benches on the filter with the
-core extracted, printing f-3dB and the attenuation, and a plot of the step
-response with the fitted pole in `build/step_response.png`), and the second
-passes the tests (pytest, then `signoff run` on each configuration in
-`signoff/`).
+job at the typical corner (the step and tone benches on the filter with
+every leaf extracted, printing f-3dB and the attenuation, and a plot of the
+step response with the fitted pole in `build/step_response.png`), and the
+second passes the tests (pytest, then `signoff run` on each configuration in
+`signoff/`, each followed by its wall and CPU time).
 
     make main
     make test
@@ -118,26 +117,33 @@ The configurations in `signoff/` are:
 
 | Configuration | Kind | Judges |
 |---------------|------|--------|
-| kemscfilter.toml | models | every row of the specification on the whole filter, core extracted, top routes estimated |
+| kemscfilter.toml | models | every row of the specification on the whole filter, leaves extracted, top routes estimated; the model rows; three planted faults |
 | kemscfilter_core.toml | analog | the drawn core: DRC, LVS, extraction, row core_f3db and the layout fault |
-| kemscfilter_buffer.toml | analog | buffer and bias, row buffer_phase_margin (not drawn yet) |
-| kemscfilter_clkgen.toml | analog | clock generator, row clkgen_gap (not drawn yet) |
-| kemscfilter_top.toml | analog | the whole filter drawn, row top_f3db (top not drawn yet) |
+| kemscfilter_buffer.toml | analog | the drawn buffer and bias: DRC, LVS, extraction, row buffer_phase_margin |
+| kemscfilter_clkgen.toml | analog | the drawn clock generator: DRC, LVS, extraction, row clkgen_gap with the switch row's gates as its load |
+| kemscfilter_top.toml | analog | the whole filter drawn and extracted flat: DRC, LVS, row top_f3db |
 
 ### Runs outside CI
 
 Each is a make target that writes the figures and the command that made
-them, with the revision, to a file under `runs/`. They take from minutes
-(faults, crossings) to about an hour (mc300) on 8 cores.
+them, with the revision, to a file under `runs/` (see `runs/README.md`).
+They take from minutes to about an hour (mc300) on 8 cores.
 
 | Target | File | What it runs |
 |--------|------|--------------|
+| signoff_runs | runs/signoff_runs.txt | `signoff run -v` on every configuration, with its time; the figures of the datasheet |
 | crossings | runs/crossings.txt | step, testmode, loop, clkgen and margin at ss 1.62 V 125 C; ff 1.62 V 125 C; ff 1.98 V -40 C; ss with res and cap low; ff with res and cap high |
+| curves | runs/curves.txt | step at 0.25 to 2 MHz and a tone sweep at 1 MHz, typical; the datasheet's curves |
+| model | runs/model.txt | the model benches noise, agree and thd at tt, ss and ff with the CPU time of each |
+| routes | runs/routes.txt | each estimated wire load of the hand-written top against its drawn route |
+| cx_attempts | runs/cx_attempts.txt | the load on X, and two buffer variants that would lower it |
+| fault_model | runs/fault_model.txt | the agree bench on the design and on a copy with the planted S2 dummy fault |
 | leakage | runs/leakage.txt | leak bench, and the clocked offset at ff, 0.25 and 1 MHz, 27 and 125 C, on the schematic and with the core extracted |
 | mc300 | runs/mc300.txt | 300 mismatch samples of the step bench at ss, 1.62 V, -40 C and 100 at 125 C, with mean, sigma and abs(mean) + 3.75 sigma |
 | twophase | runs/twophase.txt | one 2 MHz step record fitted at the end of phi1 and at the end of phi2 |
 | core_extracted | runs/core_extracted.txt | core and corecap benches on the schematic and the extracted core, and C(CTOP) and C(X) from the extracted netlist |
-| faults | runs/faults.txt | the planted faults with the core extracted |
+| bufcap | runs/bufcap.txt | the buffer's input capacitance on the schematic |
+| faults | runs/faults.txt | the planted faults, recorded when only the core was drawn |
 | ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
 
 ## 5 Benches
@@ -161,35 +167,40 @@ loads VOUT with 10 pF.
 | bufcap | the buffer's input capacitance: charge per volt at INP half a period after a 10 mV step, closed loop into 10 pF | none (design run) |
 | leak | leakage into X, CTOP and the buffer gate, and the offset that C1 carries back at 0.25 MHz | none (design run) |
 | junction | leakage of one switch device, split into junction area, perimeter and the rest | none (design run) |
+| sweep | sampled-domain gain of one tone (gain_db, ftone_hz) | none (datasheet curve) |
+| noise | command: the model's output noise estimate from .noise plus kT/C, with the noise of each poly resistor | noise |
+| agree | command: the model's f-3dB against the transistor step fit | agreement |
+| thd | command: THD of the model over 200 tone periods | thd (stretch) |
 
-The step and tone figures are computed by `kemscfilter.post` from the
-waveform that each deck writes. Its tests are in `tests/`.
+The step, tone and sweep figures are computed by `kemscfilter.post` from the
+waveform that each deck writes. The command benches run
+`kemscfilter.modelbench`, which simulates the parameter decks of
+`benches/model/` through the netlists that signoff gives and then runs the
+model (`kemscfilter/model.py`). Their tests are in `tests/`.
 
 ## 6 Layout
 
-The core is drawn by `layout/kemscfilter_core.tcl`, one Magic Tcl script run
-in batch mode with the kit's magicrc (`make layout`). It places the kit's
-generator cells, 60 cap_mim_m3_1 units of 10 x 10 um and seven nfet_01v8 of
-W 0.42 um and L 0.15 um, and wires them by hand into build/layout/.
+Each cell is drawn by one Magic Tcl script in `layout/`, run in batch mode
+with the kit's magicrc (`make layout`), which places the kit's generator
+cells and wires them by hand into `build/layout/`. The top cell script reads
+the leaves' port labels and places and routes the four leaves. The pictures
+under `doc/` are written from the GDS by the `*_png.py` script beside each
+layout script (`make pictures`).
 
-![drawn core](doc/kemscfilter_core.png)
+| Cell | Size (um) | Notes |
+|------|-----------|-------|
+| kemscfilter_core | 149.9 x 78.9 | 6 x 10 MIM units with the C1 pair on the diagonal at the centre and a dummy ring; the switch row as one shared-diffusion chain under the array's long edge, CTOP straight down the column gap that the C1 pair faces |
+| kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top |
+| kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row; abuts the buffer's west edge |
+| kemscfilter_clkgen | 79.0 x 6.5 | one row of 34 devices on met2 rails with a met2 channel above |
+| kemscfilter | 182.9 x 154.5 | clock generator under the core with a routing channel, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side |
 
-The picture is written by `layout/kemscfilter_core_png.py` (`make pictures`)
-from the GDS. The array is 6 x 10 units: C1 is the two diagonal centre
-units, C2 the other 30 of the 4 x 8 active field, and a ring of 28 dummy
-units with both plates on VSS surrounds them, every unit turned the same
-way with its bottom plate on VSS. The switch row sits under the array's long
-edge, below the column gap that the two C1 units face, and CTOP runs
-straight down that gap. S1, S2 and the three dummies are one chain on a
-single diffusion strip, with CTOP and X leaving to the north and the phase
-lines to the south, so a phase line meets CTOP or X only at its own gate.
-Every port is labelled on metal in the top cell: VIN, the four phases and
-VSS on met1 at the bottom edge, X on met4 at the top edge. The cell is
-149.9 x 78.9 um (11 821 um2). Extracted (runs/core_extracted.txt), CTOP
-carries 8.67 fF of wiring besides C1 and X 77.0 fF besides C2.
+![drawn top cell](doc/kemscfilter.png)
 
-The buffer, the bias, the clock generator and the top cell are not drawn
-yet; their rows run on the schematic and stand in `signoff/pending`.
+Every port is labelled on metal in each cell's top. Each estimated route
+load of the hand-written top is at least its drawn route
+(runs/routes.txt), so no drawn route is larger than what the rows of the
+models configuration ("leaves extracted, top routes estimated") simulate.
 
 ## 7 Design notes
 

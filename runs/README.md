@@ -13,8 +13,24 @@ those edits were, as read back from git against the later commits:
   bench and its [[bench]] entry, and a comment in benches/core.sp; no
   circuit or layout edit.
 
-Files made before the core was drawn (margin, clkgen, faults_schematic,
-ctop_dummy_removed) ran on the schematic of every cell. The others ran with
-the core extracted from its layout, unless the command line says
-`--schematic`; the buffer, bias and clock generator are always from their
-schematics.
+The netlists differ between the files, as the cells were drawn one after
+another. A command line with `--schematic` ran every cell from its
+schematic.
+
+- Every cell from its schematic: clkgen, faults_schematic and
+  ctop_dummy_removed (made before the core was drawn), and margin, whose
+  command line runs the schematic (rerun after the buffer's input pair and
+  load were split for the layout).
+- Core extracted, the buffer, bias and clock generator from their
+  schematics: bufcap, core_extracted, faults, leakage, mc300, twophase and
+  model.
+- Every leaf extracted, the first drawn clock generator: routes (whose
+  extraction is of the drawn top and of each leaf) and cx_attempts
+  (revision c1d5ac0; its two variant patches were committed in the next
+  revision, 77a0c3d, unchanged).
+- Every leaf extracted as in the final design: signoff_runs, curves,
+  crossings, fault_model, and routes as rerun at revision 76bc01e.
+
+signoff_runs.txt holds the verbose output of `signoff run` on every
+configuration, with the wall and CPU time of each, and is the source of the
+figures in the datasheet.

@@ -1,0 +1,231 @@
+# kemscfilter datasheet
+
+Clock-tunable single-pole switched-capacitor low-pass filter, SKY130 1.8 V
+devices.
+
+## 1 Description
+
+kemscfilter conditions the current-sense telemetry of a power-management
+chip ahead of its housekeeping ADC. It is a passive charge-sharing pole: C1
+samples VIN during phi1 and shares its charge with C2 during phi2, so the
+shared node X follows
+
+    (C1 + C2) x[n+1] = C2 x[n] + C1 u[n]
+
+and a two-stage Miller follower copies X to VOUT. With alpha = C2/C1 = 15
+the cutoff is
+
+    f-3dB = (fclk / 2 pi) acos(1 - 1/(2 alpha (1 + alpha)))
+
+which is 2 569 Hz at 0.25 MHz, 10 275 Hz at 1 MHz and 20 550 Hz at 2 MHz.
+The cutoff depends only on the clock and on the drawn capacitor ratio. The
+design has no trim, so every capacitance on CTOP (the top plate of C1) and
+on X counts in the ratio. The switches have half-size dummies that cancel
+their charge over a whole clock cycle, and a TM pin holds both phases closed
+so that a tester can read the buffer's offset without a clock.
+
+The block diagram shows the four leaf cells and the nets between them.
+
+    CLK --+                       PHI1 PHI1B PHI2 PHI2B
+    TM  --+--> [clkgen] -----------+----------+
+                                   |          |
+    VIN ---------> [core: S1 + dummy --CTOP(C1)-- S2 + 2 dummies --X(C2)] --> [buffer] --> VOUT (10 pF)
+                                                                                 ^
+    IBIAS (5 uA drawn) --> [bias] --------------- VBP ---------------------------+
+
+The leaves are listed below.
+
+| Cell | Contents |
+|------|----------|
+| kemscfilter_clkgen | input inverter, cross-coupled NOR2 pair with long-L delay inverters, TM gating, phase drivers and lagging complements |
+| kemscfilter_core | S1 and S2 of two 0.42 um nfet_01v8 fingers each, three 0.42 um dummies, C1 = 2 and C2 = 30 cap_mim_m3_1 units of 10 x 10 um in a 6 x 10 array with a dummy ring |
+| kemscfilter_buffer | pfet_01v8_lvt input pair (W L = 30 um2 per side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of five MIM units with a res_high_po_0p35 nulling resistor |
+| kemscfilter_bias | pfet_01v8_lvt diode at IBIAS and an RC filter on VBP |
+
+## 2 Pins
+
+The top cell kemscfilter has the following pins.
+
+| Pin | Direction | Level | Meaning |
+|-----|-----------|-------|---------|
+| VIN | input | 0.2 to 0.6 V | filter input, from a source of about 1 kohm |
+| VOUT | output | 0.2 to 0.6 V | filtered output, drives 10 pF |
+| CLK | input | 0 / VDD, 0.25 to 2 MHz, 50 % duty | sampling clock; f-3dB is proportional to it |
+| TM | input | 0 / VDD | test mode: 1 holds PHI1 and PHI2 closed at either CLK level, so VOUT - VIN is the buffer offset alone |
+| IBIAS | input | about VDD - 0.7 V | bias current input: 5 uA is drawn out of this pin to VSS |
+| VDD | supply | 1.62 to 1.98 V | |
+| VSS | ground | 0 V | substrate and MIM bottom plates |
+
+## 3 Operating conditions
+
+The figures in section 4 hold over these conditions.
+
+| Parameter | Min | Typ | Max | Unit |
+|-----------|-----|-----|-----|------|
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Clock frequency | 0.25 | 1 | 2 | MHz |
+| Clock duty cycle | | 50 | | % |
+| Input voltage | 0.2 | | 0.6 | V |
+| Output load | | 10 | | pF |
+| IBIAS current (drawn) | | 5 | | uA |
+
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and
+capacitors high) and ff (1.98 V, 125 C, resistors and capacitors low). The
+mismatch rows run 40 fixed-seed samples at ss, 1.62 V, at -40 and 125 C.
+
+## 4 Characteristics
+
+Every row of the specification is listed below with its limit, its value at
+the typical corner, its worst value over the corners that it names, and
+where that worst value falls. The figures come from one run of
+`signoff run` on each configuration at revision 76bc01e, recorded in
+runs/signoff_runs.txt (`make signoff_runs`). Every configuration ends
+SIGNOFF PASS. "Leaves extracted" means that every leaf cell (core,
+buffer, bias, clock generator) is simulated from its extracted layout and
+the routes between them from the estimates of the hand-written top, which
+cover every drawn route (section 8). "Top extracted" means the whole drawn
+top cell, extracted flat.
+
+| Row | Limit | Typical (tt) | Worst | Where | Netlist |
+|-----|-------|--------------|-------|-------|---------|
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.89 % | +0.98 % | ff | leaves extracted |
+| top_f3db, the same on the whole drawn top | within 5 % | +0.96 % | +1.11 % | ff | top extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.89 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
+| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.03 mV, -0.11 mV | -0.46 mV | ff, 0.6 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.02 mV | +0.21 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.48 mV | 125 C, sample 21 | leaves extracted |
+| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 27 | leaves extracted |
+| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | leaves extracted |
+| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.2 uA | 59.2 uA | tt | leaves extracted |
+| noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.08 % | -0.10 % | ss | model against leaves extracted |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.6 dB | ss | model |
+| core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.03 % | ff | core extracted |
+| buffer_phase_margin, buffer and bias alone | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | buffer and bias extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.87 ns | 6.23 ns | ff | clock generator extracted |
+
+The noise row is an estimate: ngspice has no periodic noise analysis, so
+the buffer's noise comes from .noise and the sampled noise from kT/C with
+the simulated capacitances (section 6). The thd row is a stretch row and
+gates nothing.
+
+## 5 Test mode
+
+With TM high both phases are held closed at either CLK level, so S1 and S2
+drive X from VIN and VOUT - VIN is the buffer's offset alone. When TM falls
+both phases open and the generator resumes with PHI2 first, and VOUT moves
+only by the injection residue with the filter's time constant of 16 cycles.
+Test-mode offset and clocked offset differ by at most 0.21 mV (row
+tm_offset, ff), so a tester can read the offset without a clock.
+
+## 6 Behavioural model
+
+`kemscfilter/model.py` is the difference equation of the pole,
+
+    x[n+1] = p x[n] + (1 - p) u[n] + e[n],   v[n] = G(x[n])
+
+with p = alpha_eff / (1 + alpha_eff) and alpha_eff = (C2 + Cx) / (C1 + Cc).
+Its parameters come from block simulations at the same corner, through the
+same netlists as the rows (the core, buffer and bias extracted): C1 from
+two MIM units alone, Cc and Cx from the core with its phases held, the
+buffer's input capacitance from the bufcap deck, the injected charge
+against VIN from the core clocked by ideal phase sources, the buffer's DC
+transfer G over 0.2 to 0.6 V, and the buffer's noise density from .noise.
+The whole-filter step that the agreement row compares it with is never an
+input.
+
+The output noise estimate adds the buffer's .noise, integrated from 10 Hz
+to fs/2, to the sampled noise kT/(C2 + Cx) that the pole leaves in that
+band. At 125 C and every corner the estimate is 35.9 to 64.3 uV rms, against the
+200 uV rms limit. The nulling resistor and the bias filter resistor are
+both seen to make noise in .noise (rz_noise_uvrms and rb_noise_uvrms in the
+noise bench).
+
+## 7 Curves
+
+The curves below are made by `make curves` (runs/curves.txt) at the typical
+corner with every leaf extracted. Their generators are kemscfilter/plot.py
+and kemscfilter/curves.py.
+
+Step response at a 1 MHz clock, with the pole fitted to the samples taken at
+the end of phi1:
+
+![step response](step_response.png)
+
+Magnitude response at a 1 MHz clock: a tone sweep of the transistors
+(sampled-domain gain of VOUT against VIN at the end of phi1), the model's
+pole and the equation:
+
+![magnitude response](response.png)
+
+f-3dB against the clock from 0.25 to 2 MHz, transistor step fits against the
+equation:
+
+![f-3dB against the clock](tuning.png)
+
+## 8 Layout
+
+Every cell is drawn by a Magic Tcl script in `layout/` from the kit's device
+generators and checked by DRC and LVS in its own configuration. The areas
+are listed below.
+
+| Cell | Size (um) | Area (um2) | Matching |
+|------|-----------|------------|----------|
+| kemscfilter_core | 149.9 x 78.9 | 11 821 | C1 pair on the diagonal at the centre of a 4 x 8 active field with a dummy ring; switch row as one shared-diffusion chain |
+| kemscfilter_buffer | 124.0 x 56.6 | 7 018 | input pair and mirror load each ABBA with end dummies |
+| kemscfilter_bias | 36.0 x 56.0 | 2 015 | diode in the buffer's current-source row height, end dummies |
+| kemscfilter_clkgen | 79.0 x 6.5 | 513 | one row of 34 devices |
+| kemscfilter (top) | 182.9 x 154.5 | 28 251 | X 3 um long on met4 with VSS lines either side |
+
+The top cell places the clock generator under the core with a routing
+channel between them, the buffer on the core so that X runs straight into
+INP, and the bias against the buffer's west edge. VDD and VSS run up the
+west side on met3 and met2. Every estimated route load of the hand-written
+top is at least its drawn route (runs/routes.txt), so none was raised.
+
+![drawn top cell](kemscfilter.png)
+
+Drawing the cells moved the following figures from the schematic.
+
+The table gives the worst figure of each row or run at each stage. The
+mismatch samples of the last two stages draw differently from the first
+two, because the buffer's input pair and mirror load were split into
+instances for the common-centroid layout.
+
+| Figure | Schematic (9da7873) | Core extracted (3855e7b) | Leaves extracted (76bc01e) | Top extracted (76bc01e) |
+|--------|---------------------|--------------------------|----------------------------|-------------------------|
+| f-3dB against the equation at 1 MHz | +0.16 % | +1.10 % | +0.98 % | +1.11 % |
+| tm_offset | +0.16 mV | +0.16 mV | +0.21 mV | not run |
+| mc_offset | 9.19 mV | 9.14 mV | -5.48 mV | not run |
+| phase_margin | 80.1 deg | 80.1 deg | 80.7 deg | not run |
+| supply | 59.0 uA | 59.1 uA | 59.2 uA | not run |
+| buffer input capacitance, tt / ss / ff | 40.8 / 44.7 / 37.4 fF | as schematic | 45.0 / 49.0 / 41.6 fF | not run |
+
+The drawn core adds about 8.7 fF of wiring on CTOP, which acts as C1, and
+the drawn buffer adds about 4 fF of INP wiring on X, which acts as C2
+(runs/core_extracted.txt, runs/cx_attempts.txt). The drawn clock generator
+lengthens its gap and dead time by about 35 %, because the long-L delay
+inverters charge 3 to 6 fF of wiring on each delay node. Its first delay
+nfet was widened from 0.42 to 0.6 um to keep the dead time at the ss,
+1.62 V, 125 C crossing at 11.68 ns, under the 12 ns of the plan
+(layout_clkgen_dead_time.rst). The smallest gap, at the ff, 1.98 V, -40 C
+crossing, is 3.27 ns on the schematic and 4.32 ns extracted.
+
+## 9 Open items
+
+The plan's budgets below are missed while the rows that they protect are
+met. Each is listed in `signoff/pending` with its figure, and its cause and
+three attempts are recorded in the note named.
+
+| Budget | Plan | Figure | Note |
+|--------|------|--------|------|
+| leakage_budget | leakage share of the clocked offset at most 0.3 mV | 0.55 mV at ff, 125 C, 0.25 MHz (core extracted) | core_leakage.rst |
+| ctop_budget | at most 10 fF on CTOP besides C1 | 12.0 fF at tt, coupling to X included (model capacitance deck) | layout_core_ctop_load.rst |
+| cx_budget | at most 60 fF on X besides C2 | 126 fF at tt (about 75 fF besides the per-unit contact overlap) | core_x_load.rst |
+
+Two of these are partly the overlap of each MIM unit's top contact strip
+with its own bottom plate (1.7 to 1.9 fF per unit), which every C1 and C2
+unit carries alike, so it leaves alpha unchanged. The rows f3db, top_f3db,
+range and agreement, which the budgets protect, are met with margin.
