@@ -48,30 +48,39 @@ Fix
 ===
 
 The first delay nfet of each chain (MN1D1, MN2D1) is widened from 0.42 to
-0.6 um at L = 5 um. It pulls DELAY_MID down on the edge that sets the gap,
+0.7 um at L = 5 um. It pulls DELAY_MID down on the edge that sets the gap,
 and its extra gate load falls on NOR1 and NOR2, which are driven by the
 0.15 um NOR devices. The width grows along y only, so the row, the
 channel, the cell size (79.0 x 6.5 um) and every port position are
 unchanged. The layout script draws the device as its own kind (nw) with
-the gate contact strip 0.09 um higher.
+the gate contact strip 0.14 um higher.
 
-The figures below come from the same bench after the fix. The schematic
-gap at ff and -40 C sets the lower bound on the width.
+A width of 0.6 um was tried first. It gave 11.68 ns on the clkgen bench at
+ss and 125 C, but the step bench of the whole filter, whose phases drive
+the drawn core and the top's routes, still read 12.33 to 12.55 ns there
+(``make crossings`` at 76bc01e). At 0.7 um the step bench reads 11.70 ns
+at 1 MHz and 11.72 ns at 0.25 MHz at ss and 125 C, and its smallest gap at
+ff and -40 C is 3.86 ns.
+
+The clkgen bench figures after the fix are below. The schematic gap at ff
+and -40 C, 3.19 ns, sets the upper bound on the width.
 
 ==========  =========  =========  ==========  ==========
 Corner      Gap        Gap        Dead time   Dead time
             schematic  extracted  schematic   extracted
 ==========  =========  =========  ==========  ==========
-tt          5.14 ns    6.87 ns    5.15 ns     7.03 ns
-ss          6.49 ns    9.10 ns    6.49 ns     9.29 ns
-ff          4.77 ns    6.23 ns    4.78 ns     6.36 ns
-ff, -40 C   3.27 ns    4.32 ns    3.28 ns     4.41 ns
-ss, 125 C   8.48 ns    11.43 ns   8.48 ns     11.68 ns
+tt          4.93 ns    6.56 ns    4.94 ns     6.70 ns
+ss          6.27 ns    8.77 ns    6.28 ns     8.94 ns
+ff          4.55 ns    5.91 ns    4.55 ns     6.04 ns
+ff, -40 C   3.19 ns    4.18 ns    3.19 ns     4.26 ns
+ss, 125 C   7.99 ns    10.76 ns   7.99 ns     10.98 ns
 ==========  =========  =========  ==========  ==========
 
 The extracted figures come from
-``signoff sim signoff/kemscfilter.toml clkgen --corner tt,ss,ff -j 2`` and
-``signoff sim benches/crossings.toml clkgen --corner ss_hot,ff_cold -j 2``,
-and the schematic figures from the same commands with ``--schematic``.
+``signoff sim signoff/kemscfilter.toml clkgen --corner tt,ss,ff`` and
+``signoff sim benches/crossings.toml clkgen --corner ss_hot,ff_cold``, the
+schematic figures from the same commands with ``--schematic``, and the
+step bench figures from
+``signoff sim benches/crossings.toml step --corner ss_hot,ff_cold --at fclk=2.5e5,1e6 --samples 0``.
 The cell passes ``signoff run signoff/kemscfilter_clkgen.toml`` and the
 top cell stays DRC and LVS clean.

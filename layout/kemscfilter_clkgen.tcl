@@ -28,7 +28,7 @@ set gap        0.4
 set stack_step 1.8
 
 # bottom of the gate contact strip of the flat devices, above the row
-set gate_contact_y {nl 0.37 nw 0.46 pl 0.415}
+set gate_contact_y {nl 0.37 nw 0.51 pl 0.415}
 
 # kind  cell  orient  y offset  left  right  well left  well right
 #       gate x  drain x  source x
@@ -170,7 +170,7 @@ set cell(pfet_t) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
 set cell(nfet_l) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
                       w 0.42 l 5 nf 1 m 1 guard 0 topc 1 botc 0]
 set cell(nfet_w) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-                      w 0.6 l 5 nf 1 m 1 guard 0 topc 1 botc 0]
+                      w 0.7 l 5 nf 1 m 1 guard 0 topc 1 botc 0]
 set cell(pfet_l) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
                       w 0.42 l 1.7 nf 1 m 1 guard 0 topc 1 botc 0]
 

@@ -13,7 +13,7 @@ T {NOR series pair, 0.84 um: a slow rise only adds to the gap} 110 -750 0 0 0.2 
 T {minimum: drives one delay gate} 110 -630 0 0 0.2 0.2 {}
 T {minimum, fed from the other driver output so the gap covers the drivers} 110 -510 0 0 0.2 0.2 {}
 T {delay, L = 1.7 brings the pull-up near the nfet (7 against 11 uA)} 1010 -810 0 0 0.2 0.2 {}
-T {delay, L = 5 sets the gap, W = 0.6 offsets the drawn wiring of DELAY_MID and DELAY} 1010 -690 0 0 0.2 0.2 {}
+T {delay, L = 5 sets the gap, W = 0.7 offsets the drawn wiring of DELAY_MID and DELAY} 1010 -690 0 0 0.2 0.2 {}
 T {second delay stage, same as the first} 1010 -570 0 0 0.2 0.2 {}
 T {second delay stage, even count keeps the polarity} 1010 -450 0 0 0.2 0.2 {}
 T {TM gate series pair, 0.84 um: drives one driver gate} 1910 -870 0 0 0.2 0.2 {}
@@ -30,7 +30,7 @@ T {NOR series pair, 0.84 um: a slow rise only adds to the gap} 110 -200 0 0 0.2 
 T {minimum: drives one delay gate} 110 -80 0 0 0.2 0.2 {}
 T {minimum, fed from the other driver output so the gap covers the drivers} 110 40 0 0 0.2 0.2 {}
 T {delay, L = 1.7 brings the pull-up near the nfet (7 against 11 uA)} 1010 -260 0 0 0.2 0.2 {}
-T {delay, L = 5 sets the gap, W = 0.6 offsets the drawn wiring of DELAY_MID and DELAY} 1010 -140 0 0 0.2 0.2 {}
+T {delay, L = 5 sets the gap, W = 0.7 offsets the drawn wiring of DELAY_MID and DELAY} 1010 -140 0 0 0.2 0.2 {}
 T {second delay stage, same as the first} 1010 -20 0 0 0.2 0.2 {}
 T {second delay stage, even count keeps the polarity} 1010 100 0 0 0.2 0.2 {}
 T {TM gate series pair, 0.84 um: drives one driver gate} 1910 -320 0 0 0.2 0.2 {}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 920 -770 0 1 {name=l26 sig_type=std_logic lab=DELAY1_MID}
 C {lab_pin.sym} 880 -800 0 0 {name=l27 sig_type=std_logic lab=NOR1}
 C {lab_pin.sym} 920 -800 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -680 0 0 {name=MN1D1
-W=0.6
+W=0.7
 L=5
 nf=1
 mult=1
@@ -464,7 +464,7 @@ C {lab_pin.sym} 920 -220 0 1 {name=l90 sig_type=std_logic lab=DELAY2_MID}
 C {lab_pin.sym} 880 -250 0 0 {name=l91 sig_type=std_logic lab=NOR2}
 C {lab_pin.sym} 920 -250 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -130 0 0 {name=MN2D1
-W=0.6
+W=0.7
 L=5
 nf=1
 mult=1
