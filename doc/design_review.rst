@@ -9,11 +9,13 @@ The plan was reviewed against the specification and the locked limits before
 any circuit was entered, and again when the core was drawn (DR10 to DR14).
 Each finding below was shown with a failing case and then fixed in the plan.
 The table gives the case, its severity, the fix and the test, row, run or
-fault that covers it, with its figure. "Core extracted" means the rows ran
-on the extracted core with the other blocks from their schematics and the
-routes between blocks estimated in the hand-written top. Where the covering
-part belongs to the next step (the model, the other layouts, the top), the
-table says so and ``signoff/pending`` lists that part.
+fault that covers it, with its figure. "Leaves extracted" means the rows of
+signoff/kemscfilter.toml, with the core, buffer, bias and clock generator
+from their extracted layouts and the routes between blocks from the
+estimates of the hand-written top, in the run recorded in
+runs/signoff_runs.txt (revision 53099f6). "Top extracted" means row top_f3db
+on the whole drawn top. "Core extracted" marks older runs, made when only
+the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +35,12 @@ table says so and ``signoff/pending`` lists that part.
      - Injection is counted over a whole cycle. S2 has a half-size PHI2B
        dummy on CTOP and on X, and S1 a PHI1B dummy on CTOP. PHI1B and PHI2B
        are inverters driven by PHI1 and PHI2, so they lag at both edges.
-     - Row tm_offset at every corner (core extracted). ``make crossings``
-       (runs/crossings.txt): tm_diff at most 0.158 mV over the five
-       crossings at VIN 0.2, 0.4 and 0.6 V. ``make ctop_dummy_removed``
-       (runs/ctop_dummy_removed.txt, schematic): without S2's CTOP dummy
-       tm_diff is -1.58 mV at tt and -2.16 mV at ff, DR1's arithmetic.
-       Fault fault_s2_dummy_phase (DR12).
+     - Row tm_offset at every corner, leaves extracted: at most +0.11 mV.
+       ``make crossings`` (runs/crossings.txt, leaves extracted): tm_diff at
+       most 0.17 mV over the five crossings at VIN 0.2, 0.4 and 0.6 V.
+       ``make ctop_dummy_removed`` (runs/ctop_dummy_removed.txt, schematic):
+       without S2's CTOP dummy tm_diff is -1.58 mV at tt and -2.16 mV at ff,
+       DR1's arithmetic. Fault fault_s2_dummy_phase (DR12).
    * - DR2
      - medium
      - A 0.42 um dummy beside a 0.84 um switch falls in another nfet_01v8
@@ -46,9 +48,10 @@ table says so and ``signoff/pending`` lists that part.
        over-cancels by about 0.1 fC at ff, 125 C.
      - Every switch is two 0.42 um instances and every dummy one, so all
        seven devices share one bin.
-     - Row tm_offset at ss (-40 C) and ff (125 C), core extracted. The ss,
-       1.62 V, 125 C crossing (runs/crossings.txt, core extracted): tm_diff
-       0.119 mV; no crossing exceeds 0.158 mV, under the 1 mV aim.
+     - Row tm_offset at ss (-40 C) and ff (125 C), leaves extracted. The
+       ss, 1.62 V, 125 C crossing (runs/crossings.txt, leaves extracted):
+       tm_diff 0.06 to 0.12 mV; no crossing exceeds 0.17 mV, under the 1 mV
+       aim.
    * - DR3
      - medium
      - The pfet_01v8_lvt threshold falls to about 0.15 to 0.2 V at ff,
@@ -57,11 +60,13 @@ table says so and ``signoff/pending`` lists that part.
        VIN = 0.6 V.
      - Both input ends are budgeted at their own worst corner, and every
        buffer device keeps Vds - Vdsat of at least 50 mV.
-     - ``make margin`` (runs/margin.txt) at tt, ss, ff, and the margin bench
-       of ``make crossings`` (runs/crossings.txt): the least Vds - Vdsat is
-       74 mV (the tail, ss with res and cap low, VIN 0.6 V). Loop bench at
-       the crossings: phase margin at least 80.1 deg, DC gain at least
-       65.0 dB. Rows range and phase_margin.
+     - ``make margin`` (runs/margin.txt, schematic, after the pair and
+       load were split for the layout) at tt, ss and ff, and the margin
+       bench of ``make crossings`` (runs/crossings.txt): the least Vds -
+       Vdsat is 73.6 mV (the tail, ss with res and cap low, VIN 0.6 V).
+       Loop bench at the crossings, buffer and bias extracted: phase margin
+       at least 80.6 deg, DC gain at least 65.0 dB. Rows range,
+       phase_margin and buffer_phase_margin.
    * - DR4
      - medium
      - The route to the two centre C1 units and its coupling to C2 plates
@@ -69,9 +74,11 @@ table says so and ``signoff/pending`` lists that part.
      - CTOP-to-X coupling counts on the CTOP side, and the budget on CTOP
        follows the floorplan (DR11).
      - ``make core_extracted`` (runs/core_extracted.txt): C(CTOP) 8.67 fF
-       from the extracted netlist, of which 1.32 fF to X; with the devices
-       (corecap bench) 9.37 fF at tt and 10.16 fF at ff. Row core_f3db on the
-       extracted core: +0.93 to +1.03 %; row f3db core extracted.
+       from the extracted netlist, of which 1.32 fF to X. The model's
+       capacitance deck (agree bench, leaves extracted) gives 12.0 fF on
+       CTOP besides C1 at tt with the coupling to X counted there. Row
+       core_f3db: +0.93 to +1.03 %; row f3db, leaves extracted: at most
+       +1.02 %; row top_f3db: at most +1.11 %.
    * - DR5
      - medium
      - The pole fit is steered by the first samples after the step: -3.4 %
@@ -101,32 +108,38 @@ table says so and ``signoff/pending`` lists that part.
        by +3.3 to +4 %), so it is no fault to plant.
      - The planted faults are one C1 unit left unconnected (f-3dB about
        -49 %) and S2's CTOP dummy on the wrong phase (DR12).
-     - Fault fault_c1_unit, caught by row f3db at all three corners: -48.72 %
-       on the schematic (runs/faults_schematic.txt), -47.91 % at ss with the
-       core extracted (runs/faults.txt).
+     - Fault fault_c1_unit, caught by row f3db at all three corners:
+       -48.72 % on the schematic (runs/faults_schematic.txt), -47.94 % at ss
+       with the leaves extracted (runs/signoff_runs.txt). ``make fault_model``
+       (runs/fault_model.txt): under fault_s2_dummy_phase the model's own
+       offset moves from -0.26 mV to +2.94 mV at tt, with the
+       transistors' from -0.13 mV to +3.05 mV.
    * - DR8
      - medium
      - Only the core was to be drawn and checked, so the other layouts and
        the route from X to the buffer gate would stay unchecked estimates.
      - Every drawn cell gets DRC and LVS in a configuration of kind analog,
        and the top is assembled and routed in Magic Tcl.
-     - signoff/kemscfilter_core.toml: DRC and LVS of the drawn core pass and
-       it ends SIGNOFF PASS. The buffer, bias, clock generator and top are
-       drawn in the next step; their configurations exist with no layout,
-       and their rows stand in ``signoff/pending``.
+     - Every cell is drawn by its Magic Tcl script and its configuration of
+       kind analog passes DRC (KLayout and Magic) and LVS:
+       kemscfilter_core, kemscfilter_buffer (with kemscfilter_bias),
+       kemscfilter_clkgen and kemscfilter_top, each SIGNOFF PASS
+       (runs/signoff_runs.txt). The rows run with every leaf extracted, and
+       top_f3db on the whole extracted top: +0.83 to +1.11 %.
    * - DR9
      - low
      - With a mean offset of about 3.5 mV and a 4 mV sigma, one of 80
        samples falls outside 15 mV with about 15 % chance.
      - The budget is abs(mean) + 3.75 sigma at most 15 mV, so sigma is at
        most 3 mV and each pair device is at least 30 um2.
-     - Rows mc_offset and mc_f3db (40 samples at -40 and 125 C, core
-       extracted). ``make mc300`` (runs/mc300.txt, core extracted): at ss,
-       1.62 V, -40 C, 300 samples, mean -0.02 mV and sigma 2.79 mV, so
-       abs(mean) + 3.75 sigma = 10.49 mV, worst sample 9.14 mV; at 125 C,
-       100 samples, as the -40 C sigma left no reason for more: mean
-       -0.30 mV, sigma 2.92 mV, 11.23 mV, worst sample 8.94 mV. mc_f3db at
-       most +0.96 %.
+     - Rows mc_offset and mc_f3db (40 samples at -40 and 125 C, leaves
+       extracted): worst offset -5.48 mV (125 C, sample 21); mean -0.52 mV
+       and sigma 2.75 mV at -40 C, -0.73 mV and 2.75 mV at 125 C; worst
+       f-3dB +0.90 %. ``make mc300`` (runs/mc300.txt, core
+       extracted, before the buffer was drawn): at ss, 1.62 V, -40 C, 300
+       samples, mean -0.02 mV and sigma 2.79 mV, so abs(mean) + 3.75 sigma =
+       10.49 mV; at 125 C, 100 samples, mean -0.30 mV, sigma 2.92 mV,
+       11.23 mV.
    * - DR10
      - high
      - Once a block has its layout key the rows simulate its extraction, so
@@ -134,13 +147,15 @@ table says so and ``signoff/pending`` lists that part.
        unchanged and is never caught.
      - A fault in a drawn block patches both its schematic and its layout
        script, and the fault's build remakes both.
-     - Both circuit faults patch xschem/kemscfilter_core.sch and
-       layout/kemscfilter_core.tcl with build "make netlist layout". Each
-       was run before the core had its layout key
-       (runs/faults_schematic.txt) and after (runs/faults.txt); see the
-       figures under DR7 and DR12. The layout fault fault_layout_c1_via is
-       caught by core_f3db: -47.39 % at ss, outside at all three corners (runs/faults.txt). The clock generator's fault comes with
-       its layout in the next step.
+     - The circuit faults patch xschem/kemscfilter_core.sch and
+       layout/kemscfilter_core.tcl, and fault_clkgen_tm patches
+       xschem/kemscfilter_clkgen.sch and layout/kemscfilter_clkgen.tcl, each
+       with build "make netlist layout". The core's faults were run before
+       the core had its layout key (runs/faults_schematic.txt) and after
+       (runs/faults.txt, runs/signoff_runs.txt). fault_clkgen_tm is caught
+       by tm_offset at all three corners with the clock generator extracted:
+       -395.6 mV at ss. The layout fault fault_layout_c1_via is caught by
+       core_f3db at all three corners: -47.39 % at ss.
    * - DR11
      - medium
      - C1 sits at the centre of the active field, so CTOP cannot come in
@@ -152,10 +167,12 @@ table says so and ``signoff/pending`` lists that part.
        gates.
      - runs/core_extracted.txt: 8.67 fF of wiring on CTOP from the
        extracted netlist; with the switches' own junction and gate
-       capacitance 9.37 fF at tt, 9.38 fF at ss and 10.16 fF at ff, which
-       is 0.16 fF over at ff (layout_core_ctop_load.rst, and in
-       ``signoff/pending``). PHI1 to CTOP is 0.020 fF after the redrawn
-       switch row (layout_core_phase_coupling.rst).
+       capacitance 9.37 fF at tt and 10.16 fF at ff (corecap bench), and
+       12.0 fF at tt with the coupling to X counted on CTOP (the model's
+       capacitance deck). The budget is missed; about 3.5 fF of it is the
+       per-unit contact overlap that every C2 unit carries too
+       (layout_core_ctop_load.rst, layout_core_mim_top_contact.rst, and
+       ``signoff/pending``). PHI1 to CTOP is 0.020 fF.
    * - DR12
      - medium
      - Removing S2's CTOP dummy as the planted fault gives tm_diff of about
@@ -164,8 +181,8 @@ table says so and ``signoff/pending`` lists that part.
        the missing dummy becomes a run that measures DR1's arithmetic.
      - Fault fault_s2_dummy_phase, caught by row tm_offset at all three
        corners: -4.43 mV at ff on the schematic (runs/faults_schematic.txt),
-       -4.83 mV at ff with the core extracted (runs/faults.txt). The run
-       without the dummy is under DR1.
+       -4.84 mV at ff with the leaves extracted (runs/signoff_runs.txt). The
+       run without the dummy is under DR1.
    * - DR13
      - medium
      - "The buffer's input capacitance" had two readings, the raw gate
@@ -173,9 +190,13 @@ table says so and ``signoff/pending`` lists that part.
        bootstrapping (10 to 20 fF); the raw one misstates core_f3db.
      - Defined once: the charge per volt that the closed-loop buffer into
        10 pF draws at INP half a clock period after a small step.
-     - bufcap bench, ``make bufcap`` (runs/bufcap.txt, schematic): 40.8 fF
-       at tt, 44.7 fF at ss, 37.4 fF at ff. The core bench loads X with the
-       tt figure. The model's Cx takes it in the next step.
+     - bufcap bench: 40.8, 44.7 and 37.4 fF at tt, ss and ff on the
+       schematic (runs/bufcap.txt), 45.0, 49.0 and 41.6 fF with the buffer
+       extracted (runs/cx_attempts.txt). The core bench loads X with the tt
+       figure, and the model takes the figure of its own corner from the
+       bufcap deck as part of Cx. Row agreement, leaves extracted: at most
+       -0.09 %. The total on X besides C2 is over the plan's 60 fF
+       (core_x_load.rst, ``signoff/pending``).
    * - DR14
      - low
      - The estimated loads are routes between blocks, outside any leaf, so
@@ -183,7 +204,8 @@ table says so and ``signoff/pending`` lists that part.
        were never drawn.
      - Only wires inside a drawn cell lose their estimates; the estimates
        between blocks stay in the hand-written top until the top is drawn.
-     - spice/kemscfilter.spice keeps its estimated route loads; the results
-       in the README say "core extracted, top routes estimated". The
-       comparison of each estimate with its extracted route and row
-       top_f3db wait for the drawn top (next step, ``signoff/pending``).
+     - ``make routes`` (runs/routes.txt): every estimate of the
+       hand-written top covers its drawn route (the closest is VIN, 10.0 fF
+       against 9.98 fF), so none was raised. The rows of
+       signoff/kemscfilter.toml are leaves extracted, top routes estimated;
+       row top_f3db on the whole extracted top: +0.83 to +1.11 %.

@@ -54,7 +54,7 @@ trim takes it out later.
 The table follows section 4 of the datasheet. Each figure is the worst over
 the corners that its row names: tt (1.80 V, 27 C), ss (1.62 V, -40 C, res
 and cap high) and ff (1.98 V, 125 C, res and cap low). They come from one
-`signoff run` of each configuration at revision 76bc01e (`make
+`signoff run` of each configuration at revision 53099f6 (`make
 signoff_runs`, runs/signoff_runs.txt), and every configuration ends SIGNOFF
 PASS. "Leaves extracted" means that the core, buffer, bias and clock
 generator are simulated from their extracted layouts and the routes between
@@ -64,28 +64,28 @@ extracted flat.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
 |-----|-------|--------------|-------|-------|---------|
-| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.89 % | +0.98 % | ff | leaves extracted |
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.91 % | +1.02 % | ff | leaves extracted |
 | top_f3db, the same on the whole drawn top | within 5 % | +0.96 % | +1.11 % | ff | top extracted |
-| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.89 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.90 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
 | atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.03 mV, -0.11 mV | -0.46 mV | ff, 0.6 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.02 mV | +0.21 mV | ff | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.02 mV, -0.12 mV | -0.34 mV | ff, 0.2 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.04 mV | +0.11 mV | ff | leaves extracted |
 | mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.48 mV | 125 C, sample 21 | leaves extracted |
-| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 27 | leaves extracted |
+| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 5 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | leaves extracted |
-| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.2 uA | 59.2 uA | tt | leaves extracted |
+| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.3 uA | 59.3 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.08 % | -0.10 % | ss | model against leaves extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.09 % | -0.09 % | tt | model against leaves extracted |
 | thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.6 dB | ss | model |
 | core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.03 % | ff | core extracted |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | buffer and bias extracted |
-| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.87 ns | 6.23 ns | ff | clock generator extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.56 ns | 5.91 ns | ff | clock generator extracted |
 
 The noise figure is an estimate from .noise plus kT/C, and says so in its
 bench, because ngspice has no periodic noise analysis. The thd row is a
 stretch row. Each of the planted faults is caught at all three corners:
 one C1 unit open (f3db, -47.9 % at ss), S2's CTOP dummy on PHI2 (tm_offset,
--4.74 mV at ff), TM forcing PHI1 only (tm_offset, -396 mV at ss) and a
+-4.84 mV at ff), TM forcing PHI1 only (tm_offset, -396 mV at ss) and a
 missing via on one C1 unit (core_f3db, -47.4 % at ss). Three budgets of the
 plan are missed while the rows that they protect are met (datasheet,
 section 9), and `signoff/pending` lists them.

@@ -79,7 +79,7 @@ mismatch rows run 40 fixed-seed samples at ss, 1.62 V, at -40 and 125 C.
 Every row of the specification is listed below with its limit, its value at
 the typical corner, its worst value over the corners that it names, and
 where that worst value falls. The figures come from one run of
-`signoff run` on each configuration at revision 76bc01e, recorded in
+`signoff run` on each configuration at revision 53099f6, recorded in
 runs/signoff_runs.txt (`make signoff_runs`). Every configuration ends
 SIGNOFF PASS. "Leaves extracted" means that every leaf cell (core,
 buffer, bias, clock generator) is simulated from its extracted layout and
@@ -89,22 +89,22 @@ top cell, extracted flat.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
 |-----|-------|--------------|-------|-------|---------|
-| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.89 % | +0.98 % | ff | leaves extracted |
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.91 % | +1.02 % | ff | leaves extracted |
 | top_f3db, the same on the whole drawn top | within 5 % | +0.96 % | +1.11 % | ff | top extracted |
-| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.89 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.90 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
 | atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.03 mV, -0.11 mV | -0.46 mV | ff, 0.6 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.02 mV | +0.21 mV | ff | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.02 mV, -0.12 mV | -0.34 mV | ff, 0.2 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.04 mV | +0.11 mV | ff | leaves extracted |
 | mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.48 mV | 125 C, sample 21 | leaves extracted |
-| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 27 | leaves extracted |
+| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 5 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | leaves extracted |
-| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.2 uA | 59.2 uA | tt | leaves extracted |
+| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.3 uA | 59.3 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.08 % | -0.10 % | ss | model against leaves extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.09 % | -0.09 % | tt | model against leaves extracted |
 | thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.6 dB | ss | model |
 | core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.03 % | ff | core extracted |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | buffer and bias extracted |
-| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.87 ns | 6.23 ns | ff | clock generator extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.56 ns | 5.91 ns | ff | clock generator extracted |
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so
 the buffer's noise comes from .noise and the sampled noise from kT/C with
@@ -115,9 +115,9 @@ gates nothing.
 
 With TM high both phases are held closed at either CLK level, so S1 and S2
 drive X from VIN and VOUT - VIN is the buffer's offset alone. When TM falls
-both phases open and the generator resumes with PHI2 first, and VOUT moves
+both phases open and the generator resumes, and VOUT moves
 only by the injection residue with the filter's time constant of 16 cycles.
-Test-mode offset and clocked offset differ by at most 0.21 mV (row
+Test-mode offset and clocked offset differ by at most 0.11 mV (row
 tm_offset, ff), so a tester can read the offset without a clock.
 
 ## 6 Behavioural model
@@ -194,13 +194,13 @@ mismatch samples of the last two stages draw differently from the first
 two, because the buffer's input pair and mirror load were split into
 instances for the common-centroid layout.
 
-| Figure | Schematic (9da7873) | Core extracted (3855e7b) | Leaves extracted (76bc01e) | Top extracted (76bc01e) |
+| Figure | Schematic (9da7873) | Core extracted (3855e7b) | Leaves extracted (53099f6) | Top extracted (53099f6) |
 |--------|---------------------|--------------------------|----------------------------|-------------------------|
-| f-3dB against the equation at 1 MHz | +0.16 % | +1.10 % | +0.98 % | +1.11 % |
-| tm_offset | +0.16 mV | +0.16 mV | +0.21 mV | not run |
+| f-3dB against the equation at 1 MHz | +0.16 % | +1.10 % | +1.02 % | +1.11 % |
+| tm_offset | +0.16 mV | +0.16 mV | +0.11 mV | not run |
 | mc_offset | 9.19 mV | 9.14 mV | -5.48 mV | not run |
 | phase_margin | 80.1 deg | 80.1 deg | 80.7 deg | not run |
-| supply | 59.0 uA | 59.1 uA | 59.2 uA | not run |
+| supply | 59.0 uA | 59.1 uA | 59.3 uA | not run |
 | buffer input capacitance, tt / ss / ff | 40.8 / 44.7 / 37.4 fF | as schematic | 45.0 / 49.0 / 41.6 fF | not run |
 
 The drawn core adds about 8.7 fF of wiring on CTOP, which acts as C1, and
@@ -208,10 +208,11 @@ the drawn buffer adds about 4 fF of INP wiring on X, which acts as C2
 (runs/core_extracted.txt, runs/cx_attempts.txt). The drawn clock generator
 lengthens its gap and dead time by about 35 %, because the long-L delay
 inverters charge 3 to 6 fF of wiring on each delay node. Its first delay
-nfet was widened from 0.42 to 0.6 um to keep the dead time at the ss,
-1.62 V, 125 C crossing at 11.68 ns, under the 12 ns of the plan
-(layout_clkgen_dead_time.rst). The smallest gap, at the ff, 1.98 V, -40 C
-crossing, is 3.27 ns on the schematic and 4.32 ns extracted.
+nfet was widened from 0.42 to 0.7 um, so that the dead time of the whole
+filter at the ss, 1.62 V, 125 C crossing stays under the 12 ns of the plan
+(11.72 ns, runs/crossings.txt) while the smallest gap, at the ff, 1.98 V,
+-40 C crossing, is 3.19 ns on the clock generator's schematic and 3.85 ns
+in the whole filter (layout_clkgen_dead_time.rst).
 
 ## 9 Open items
 

@@ -24,12 +24,12 @@ schematic.
 - Core extracted, the buffer, bias and clock generator from their
   schematics: bufcap, core_extracted, faults, leakage, mc300, twophase and
   model.
-- Every leaf extracted, the first drawn clock generator: routes (whose
-  extraction is of the drawn top and of each leaf) and cx_attempts
+- Every leaf extracted, the first drawn clock generator: cx_attempts
   (revision c1d5ac0; its two variant patches were committed in the next
-  revision, 77a0c3d, unchanged).
-- Every leaf extracted as in the final design: signoff_runs, curves,
-  crossings, fault_model, and routes as rerun at revision 76bc01e.
+  revision, 77a0c3d, unchanged). The clock generator plays no part in its
+  bufcap runs, and its agree run is repeated in curves.
+- Every leaf extracted as in the final design (revision 53099f6):
+  signoff_runs, curves, crossings, fault_model and routes.
 
 signoff_runs.txt holds the verbose output of `signoff run` on every
 configuration, with the wall and CPU time of each, and is the source of the
