@@ -72,8 +72,8 @@ test: pytest signoff
 # picture of each drawn cell, committed under doc/ beside its generator
 .PHONY: pictures
 pictures: $(DRAWN:%=doc/%.png)
-doc/%.png: build/layout/%.gds layout/%_png.py
-	$(PYTHON) layout/$*_png.py
+doc/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON) layout/picture.py $*
 
 .PHONY: clean
 clean:

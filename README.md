@@ -184,8 +184,8 @@ Each cell is drawn by one Magic Tcl script in `layout/`, run in batch mode
 with the kit's magicrc (`make layout`), which places the kit's generator
 cells and wires them by hand into `build/layout/`. The top cell script reads
 the leaves' port labels and places and routes the four leaves. The pictures
-under `doc/` are written from the GDS by the `*_png.py` script beside each
-layout script (`make pictures`).
+under `doc/` are written from the GDS by `layout/picture.py` (`make
+pictures`).
 
 | Cell | Size (um) | Notes |
 |------|-----------|-------|

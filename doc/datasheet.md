@@ -187,6 +187,8 @@ top is at least its drawn route (runs/routes.txt), so none was raised.
 
 ![drawn top cell](kemscfilter.png)
 
+The picture is written from the GDS by layout/picture.py (`make pictures`).
+
 Drawing the cells moved the following figures from the schematic.
 
 The table gives the worst figure of each row or run at each stage. The
