@@ -123,6 +123,13 @@ if [ $$status -ne 0 ]; then \
 fi
 endef
 
+# $(1): folder, $(2): patch; a copy of the project with the patch applied
+define patched_copy
+rm -rf $(1) && mkdir -p $(1) && \
+rsync -a --exclude build --exclude .git --exclude runs ./ $(1)/ && \
+patch -d $(1) -p1 --quiet < $(2)
+endef
+
 define record
 @mkdir -p runs build/runs
 @{ echo "make $@ at revision $(REVISION)"; $(1); } > runs/$@.txt.new \
@@ -214,9 +221,7 @@ faults: netlist layout
 # S2 without its CTOP dummy, on a patched copy of the schematic
 VARIANT := build/variants/no_ctop_dummy
 ctop_dummy_removed:
-	@rm -rf $(VARIANT) && mkdir -p $(VARIANT) build/runs
-	rsync -a --exclude build --exclude .git --exclude runs ./ $(VARIANT)/
-	patch -d $(VARIANT) -p1 --quiet < benches/variants/no_ctop_dummy.patch
+	$(call patched_copy,$(VARIANT),benches/variants/no_ctop_dummy.patch)
 	$(MAKE) -C $(VARIANT) netlist
 	$(call record, cd $(VARIANT) && \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner tt$(,)ff --at vin=0.4 --schematic --out build/runs/testmode -j 2))
@@ -226,9 +231,7 @@ ctop_dummy_removed:
 CX_VARIANTS := pair_well_on_source pair_half_area
 cx_attempts: netlist layout
 	@for variant in $(CX_VARIANTS); do \
-	  rm -rf build/variants/$$variant && mkdir -p build/variants/$$variant && \
-	  rsync -a --exclude build --exclude .git --exclude runs ./ build/variants/$$variant/ && \
-	  patch -d build/variants/$$variant -p1 --quiet < benches/variants/$$variant.patch && \
+	  $(call patched_copy,build/variants/$$variant,benches/variants/$$variant.patch) && \
 	  $(MAKE) -s -C build/variants/$$variant netlist || exit 1; \
 	done
 	$(call record, \
@@ -245,9 +248,7 @@ cx_attempts: netlist layout
 # transistors', because its injection term comes from the faulty core.
 FAULT_COPY := build/variants/s2_dummy_phase
 fault_model:
-	@rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY) build/runs
-	rsync -a --exclude build --exclude .git --exclude runs ./ $(FAULT_COPY)/
-	patch -d $(FAULT_COPY) -p1 --quiet < tests/faults/s2_dummy_phase.patch
+	$(call patched_copy,$(FAULT_COPY),tests/faults/s2_dummy_phase.patch)
 	$(MAKE) -C $(FAULT_COPY) netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml agree --corner tt --out build/runs/agree.intact -j 1); \

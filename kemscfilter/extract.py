@@ -175,7 +175,7 @@ def top_wire(net="X"):
 
 def buffer_transfer(simulator):
     folder, _ = simulator.run_deck("transfer")
-    data = read_table(folder / "transfer.dat", ("inp", "out"))
+    data = read_waveform(folder / "transfer.dat", ("inp", "out"), scale=None)
     vin, vout = data["inp"], data["out"]
     if np.any(np.diff(vin) <= 0):
         raise MeasureError("transfer.dat: the input does not rise")
@@ -206,27 +206,6 @@ def injection(simulator, p, sampling, load, vdd):
         steady = (error[1:] - p * error[:-1]) / (1 - p)
         charges.append(sampling * float(np.mean(steady)))
     return np.array(INJECTION_LEVELS), np.array(charges)
-
-
-def read_table(path, names):
-    """Columns of a wrdata file whose first column is a sweep, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} not found")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two rows")
-    header = [label.lower().removeprefix("v(").removesuffix(")") for label in lines[0].split()]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path} has no column {', '.join(missing)}")
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path} is not a table of numbers") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} is not a whole table of finite numbers")
-    return {name: table[:, header.index(name)] for name in names}
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kemscfilter import extract, model, post
-from kemscfilter.extract import environment, environment_number
+from kemscfilter.extract import environment_number
 from kemscfilter.waveform import MeasureError
 
 NOISE_LOW    = 10.0       # Hz, lower end of the noise band
@@ -23,11 +23,17 @@ STEP_BENCH   = extract.ROOT / "benches" / "step.sp"
 INCLUDE      = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
 
-def parameter_file(simulator, parameters):
-    """Write the parameters and read them back, so the model runs on the file."""
+def corner_parameters(simulator, **options):
+    """Clock, supply and the model's parameters at the run's corner.
+
+    The parameters are written and read back, so the model runs on the file.
+    """
+    fclk, vdd, temperature = (environment_number(name) for name in
+                              ("SIGNOFF_FCLK", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
+    parameters, core, wire = extract.parameters(simulator, vdd, temperature, **options)
     path = simulator.folder / "parameters.json"
     parameters.save(path)
-    return model.Parameters.load(path)
+    return fclk, vdd, model.Parameters.load(path), core, wire
 
 
 def capacitance_lines(parameters, core, wire):
@@ -48,11 +54,7 @@ def capacitance_lines(parameters, core, wire):
 # ----------------------------------------------------------------------------
 
 def noise(simulator):
-    fclk = environment_number("SIGNOFF_FCLK")
-    temperature = environment_number("SIGNOFF_TEMP")
-    vdd = environment_number("SIGNOFF_VDD")
-    parameters, core, wire = extract.parameters(simulator, vdd, temperature, with_injection=False)
-    parameters = parameter_file(simulator, parameters)
+    fclk, vdd, parameters, core, wire = corner_parameters(simulator, with_injection=False)
 
     filter_model = model.Filter(parameters)
     slope = float(np.gradient(filter_model.output(np.array([0.399, 0.4, 0.401])), 0.001)[1])
@@ -112,11 +114,7 @@ def transistor_step(simulator, vdd, fclk):
 
 
 def agree(simulator):
-    fclk = environment_number("SIGNOFF_FCLK")
-    vdd = environment_number("SIGNOFF_VDD")
-    temperature = environment_number("SIGNOFF_TEMP")
-    parameters, core, wire = extract.parameters(simulator, vdd, temperature)
-    parameters = parameter_file(simulator, parameters)
+    fclk, vdd, parameters, core, wire = corner_parameters(simulator)
 
     record = model.step_record(model.Filter(parameters), fclk, vdd, simulator.folder / "model_step.dat")
     modelled = post.measure_step(record, vdd, fclk)
@@ -137,11 +135,7 @@ def agree(simulator):
 # ----------------------------------------------------------------------------
 
 def thd(simulator):
-    fclk = environment_number("SIGNOFF_FCLK")
-    vdd = environment_number("SIGNOFF_VDD")
-    temperature = environment_number("SIGNOFF_TEMP")
-    parameters, core, wire = extract.parameters(simulator, vdd, temperature)
-    parameters = parameter_file(simulator, parameters)
+    fclk, vdd, parameters, core, wire = corner_parameters(simulator)
 
     cycles = THD_TONE / fclk
     count = int(round(THD_PERIODS / cycles))

@@ -42,14 +42,16 @@ def subcircuit_ports(path):
     raise MeasureError(f"{path} holds no .subckt line")
 
 
-def wiring(path, net):
-    """Total wiring capacitance of a net, zero where no capacitor touches it."""
-    try:
-        return sum(netcap.net_capacitance(path, net).values())
-    except MeasureError as error:
-        if "touches net" in str(error):
-            return 0.0
-        raise
+def wiring_by_net(path):
+    """Total wiring capacitance of every net of a netlist, by lower-case name."""
+    totals = {}
+    for first, second, value in netcap.capacitors(path):
+        ends = (first.lower(), second.lower())
+        if ends[0] == ends[1]:
+            continue
+        for net in ends:
+            totals[net] = totals.get(net, 0.0) + value
+    return totals
 
 
 def compare(top_extracted, handwritten, leaves, cell="kemscfilter"):
@@ -58,23 +60,23 @@ def compare(top_extracted, handwritten, leaves, cell="kemscfilter"):
     ports = {}
     for path in leaves:
         name, names = subcircuit_ports(path)
-        ports[name] = (path, names)
+        ports[name] = (names, wiring_by_net(path))
     missing = sorted({child for child, nets in instances if child not in ports})
     if missing:
         raise MeasureError(f"no extracted netlist of {', '.join(missing)}")
+    top = wiring_by_net(top_extracted)
 
     rows = []
     for name, net, estimate in estimates:
-        total = sum(netcap.net_capacitance(top_extracted, net).values())
+        if net not in top:
+            raise MeasureError(f"no capacitor of {top_extracted} touches net {net}")
         share = 0.0
         for child, nets in instances:
-            path, names = ports[child]
+            names, totals = ports[child]
             if len(nets) != len(names):
                 raise MeasureError(f"{child} has {len(names)} ports, its instance {len(nets)} nets")
-            for port, joined in zip(names, nets):
-                if joined == net:
-                    share += wiring(path, port)
-        rows.append((name, net, estimate, total - share, total, share))
+            share += sum(totals.get(port, 0.0) for port, joined in zip(names, nets) if joined == net)
+        rows.append((name, net, estimate, top[net] - share, top[net], share))
     return rows
 
 

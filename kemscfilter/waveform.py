@@ -37,8 +37,12 @@ def is_number(text):
     return True
 
 
-def read_waveform(path, names):
-    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by header name."""
+def read_waveform(path, names, scale="time"):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by header name.
+
+    The first column is the scale, which must rise: time for a transient,
+    any name (scale None) for a DC sweep.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"waveform file {path} not found")
@@ -60,8 +64,8 @@ def read_waveform(path, names):
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)} "
                            f"(header: {' '.join(labels)})")
-    if header[0] != "time":
-        raise MeasureError(f"{path} does not start with a time column")
+    if scale is not None and header[0] != scale:
+        raise MeasureError(f"{path} does not start with a {scale} column")
     if len(lines) < 3:
         raise MeasureError(f"{path} holds fewer than two rows of data")
 
@@ -82,6 +86,6 @@ def read_waveform(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} contains NaN or infinite values")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasureError(f"{path} has a time column that runs backwards")
+        raise MeasureError(f"{path} has a scale column that runs backwards")
 
     return {name: table[:, header.index(name)] for name in names}

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from kemscfilter import extract, modelbench
-from kemscfilter.waveform import MeasureError
+from kemscfilter.waveform import MeasureError, read_waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -67,21 +67,23 @@ def test_clean_log():
 def test_transfer_table(tmp_path):
     path = tmp_path / "transfer.dat"
     path.write_text(" v-sweep v(inp) v(out)\n 0.2 0.2 0.1999\n 0.3 0.3 0.2999\n")
-    data = extract.read_table(path, ("inp", "out"))
+    data = read_waveform(path, ("inp", "out"), scale=None)
     assert np.allclose(data["out"], [0.1999, 0.2999])
 
 
 @pytest.mark.parametrize("text, reason", [
-    ("", "fewer than two rows"),
+    ("", "empty"),
     (" v-sweep v(inp)\n 0.2 0.2\n 0.3 0.3\n", "no column out"),
-    (" v-sweep v(inp) v(out)\n 0.2 0.2 x\n 0.3 0.3 0.3\n", "not a table"),
-    (" v-sweep v(inp) v(out)\n 0.2 0.2 nan\n 0.3 0.3 0.3\n", "finite"),
+    (" v-sweep v(inp) v(out)\n 0.2 0.2 x\n 0.3 0.3 0.3\n", "not numeric"),
+    (" v-sweep v(inp) v(out)\n 0.2 0.2 nan\n 0.3 0.3 0.3\n", "NaN or infinite"),
+    (" v-sweep v(inp) v(out)\n 0.2 0.2 0.2\n", "fewer than two rows"),
+    (" v-sweep v(inp) v(out)\n 0.3 0.3 0.3\n 0.2 0.2 0.2\n", "runs backwards"),
 ])
 def test_garbled_transfer_table(tmp_path, text, reason):
     path = tmp_path / "transfer.dat"
     path.write_text(text)
     with pytest.raises(MeasureError, match=reason):
-        extract.read_table(path, ("inp", "out"))
+        read_waveform(path, ("inp", "out"), scale=None)
 
 
 def test_raw_file_and_resistor_noise(tmp_path):

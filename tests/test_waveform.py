@@ -46,3 +46,11 @@ def test_time_backwards(tmp_path):
                     "1e-9 0.3 0.3 1.8 1.8\n")
     with pytest.raises(MeasureError, match="backwards"):
         read_waveform(path, COLUMNS)
+
+
+def test_sweep_needs_its_scale_named(tmp_path):
+    path = tmp_path / "transfer.dat"
+    path.write_text(" v-sweep v(inp) v(out)\n 0.2 0.2 0.1999\n 0.3 0.3 0.2999\n")
+    with pytest.raises(MeasureError, match="time column"):
+        read_waveform(path, ("inp", "out"))
+    assert np.allclose(read_waveform(path, ("inp", "out"), scale=None)["inp"], [0.2, 0.3])
