@@ -16,8 +16,7 @@ kemscfilter buffer input capacitance on node X
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
 vss    vss    0  0
-ibias  ibias  0  5u
-rbias  ibias  0  20meg
+.include "bias_sink.spice"
 
 * ----------------------------------------------------------------------------
 * Closed follower into 10 pF, small step at INP

@@ -5,8 +5,7 @@
 .include "../spice/kemscfilter.spice"
 
 vdd   vdd   0 {vdd}
-ibias ibias 0 5u
-rbias ibias 0 20meg
+.include "bias_sink.spice"
 rin   vsig  vin 1k
 rclk  clks  clk 100
 rtm   tms   tm  100

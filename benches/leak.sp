@@ -29,8 +29,7 @@ xshare  vsig xshare 0 vdd vdd 0 vss kemscfilter_core
 * ----------------------------------------------------------------------------
 * Buffer gate, closed follower
 * ----------------------------------------------------------------------------
-ibias  ibias  0  5u
-rbias  ibias  0  20meg
+.include "bias_sink.spice"
 vinp   inp    0  {vin}
 xbuffer inp out out vbp vdd vss kemscfilter_buffer
 xbias   ibias vbp vdd vss kemscfilter_bias

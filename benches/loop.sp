@@ -12,8 +12,7 @@ kemscfilter buffer loop gain
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
 vss    vss    0  0
-ibias  ibias  0  5u
-rbias  ibias  0  4meg
+.include "bias_sink.spice"
 
 * ----------------------------------------------------------------------------
 * Buffer with node X and the output load

@@ -12,8 +12,7 @@ kemscfilter buffer headroom
 * ----------------------------------------------------------------------------
 vdd    vdd    0  {vdd}
 vss    vss    0  0
-ibias  ibias  0  5u
-rbias  ibias  0  4meg
+.include "bias_sink.spice"
 
 * ----------------------------------------------------------------------------
 * Follower on node X with the output load
