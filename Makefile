@@ -60,7 +60,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q
 
 # bash's time counts the CPU of every simulation that signoff waits for
-signoff: netlist layout
+signoff: netlist layout build/views/kemscfilter.lef
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  bash -c 'TIMEFORMAT="== $$0: %R s wall, %U s user CPU, %S s system CPU"; \
@@ -68,6 +68,36 @@ signoff: netlist layout
 	done
 
 test: pytest signoff
+
+# ============================================================================
+# Views for the integrator
+# ============================================================================
+# GDS and LEF of the drawn top, its extracted netlist and its schematic
+# netlist (the hand-written top without wire loads, with the leaves).
+VIEWS := $(addprefix build/views/kemscfilter,.gds .lef .extracted.spice .schematic.spice)
+
+.PHONY: views
+views: $(VIEWS)
+
+build/views/kemscfilter.gds: build/layout/kemscfilter.gds
+	@mkdir -p build/views
+	cp $< $@
+
+build/views/kemscfilter.lef: build/layout/kemscfilter.gds layout/kemscfilter_lef.tcl
+	@mkdir -p build/views
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kemscfilter_lef.tcl \
+	  > kemscfilter_lef.log 2>&1 || { cat kemscfilter_lef.log; exit 1; }
+	@grep -q '^END kemscfilter' $@ || { cat build/layout/kemscfilter_lef.log; echo "LEF $@ is incomplete"; exit 1; }
+
+build/views/kemscfilter.extracted.spice: build/layout/kemscfilter.gds build/netlist/kemscfilter.spice
+	@mkdir -p build/views
+	signoff extract signoff/kemscfilter_top.toml kemscfilter > build/views/extract.log 2>&1 \
+	  || { cat build/views/extract.log; exit 1; }
+	cp build/extracted/kemscfilter.spice $@
+
+build/views/kemscfilter.schematic.spice: build/netlist/kemscfilter.spice
+	@mkdir -p build/views
+	cp $< $@
 
 # picture of each drawn cell, committed under doc/ beside its generator
 .PHONY: pictures
