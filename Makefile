@@ -168,7 +168,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts
+.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -217,6 +217,17 @@ leakage: netlist layout
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --schematic --out build/runs/leakage.schematic -j 4); \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --out build/runs/leakage.extracted -j 4))
 
+# the filter at an IBIAS of 4 and 6 uA, every corner
+ibias: netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml step testmode supply --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at fclk=1e6 --at vin=0.4 --samples 0 --out build/runs/ibias -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml loop --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at vin=0.2$(,)0.6 --out build/runs/ibias.loop -j $(JOBS)))
+
+# VOUT's drift with CLK stopped low (PHI2 held) and high (PHI1 held)
+clkstop: netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml clkstop --corner tt$(,)ff --at stop=0$(,)1 --out build/runs/clkstop -j 4))
+
 # the buffer's input capacitance that the core bench puts on X
 bufcap: netlist
 	$(call record, \
@@ -224,7 +235,9 @@ bufcap: netlist
 
 # the model's benches at the three corners, with the CPU time of each run
 model: netlist layout
-	$(call record, for corner in tt ss ff; do \
+	$(call record, \
+	  echo "Leaves extracted: the parameter decks and the transistor step simulate the drawn core$(,) buffer$(,) bias and clock generator from their extraction."; \
+	  for corner in tt ss ff; do \
 	  $(call simulate,signoff/kemscfilter.toml noise agree thd --corner $$corner --out build/runs/model.$$corner -j 2) || exit 1; \
 	  grep -H 'ngspice CPU' build/runs/model.$$corner/spec/*/*/command.log | sed 's|^build/runs/||; s|/command.log:| |'; \
 	done)
