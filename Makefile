@@ -138,7 +138,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts
+.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts mim_ratio_spread
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -208,6 +208,20 @@ core_extracted: netlist layout
 	  signoff extract signoff/kemscfilter_core.toml kemscfilter_core > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
 	  echo "$$ $(PYTHON) -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X"; \
 	  $(PYTHON) -m kemscfilter.netcap build/extracted/kemscfilter_core.spice ctop X || exit 1)
+
+# Seeded draws of the 32 MIM units on the extracted core's parasitics, at
+# the plan's 0.28 % per unit and at the 0.047 % of the kit's model.
+SPREAD_RUN := build/runs/mim_ratio_spread/spec/corecap
+mim_ratio_spread: netlist layout
+	$(call record, \
+	  echo "Simulations load sky130_fd_pr__cap_mim_m3_1 of the kit's combined continuous models$(,) whose"; \
+	  echo "unit sigma is sw_mm_cmim / sqrt(W L) with sw_mm_cmim = 4.7e-3 um$(,) 0.047 % for a 10 x 10 um unit."; \
+	  $(call simulate,signoff/kemscfilter_core.toml corecap --corner tt$(,)ss$(,)ff --out build/runs/mim_ratio_spread -j 2); \
+	  for sigma in 0.28 0.047; do \
+	    echo "$$ $(PYTHON) -m kemscfilter.ratio_spread $(SPREAD_RUN)/tt $(SPREAD_RUN)/ss $(SPREAD_RUN)/ff --unit-sigma $$sigma"; \
+	    $(PYTHON) -m kemscfilter.ratio_spread $(SPREAD_RUN)/tt $(SPREAD_RUN)/ss $(SPREAD_RUN)/ff \
+	      --unit-sigma $$sigma || exit 1; \
+	  done)
 
 # the planted faults, each patched into a copy with the core extracted
 faults: netlist layout
