@@ -216,6 +216,7 @@ mim_ratio_spread: netlist layout
 	$(call record, \
 	  echo "Simulations load sky130_fd_pr__cap_mim_m3_1 of the kit's combined continuous models$(,) whose"; \
 	  echo "unit sigma is sw_mm_cmim / sqrt(W L) with sw_mm_cmim = 4.7e-3 um$(,) 0.047 % for a 10 x 10 um unit."; \
+	  echo "The plan budgets 0.28 % per unit. Both are drawn below$(,) each from the corecap figures of the extracted core."; \
 	  $(call simulate,signoff/kemscfilter_core.toml corecap --corner tt$(,)ss$(,)ff --out build/runs/mim_ratio_spread -j 2); \
 	  for sigma in 0.28 0.047; do \
 	    echo "$$ $(PYTHON) -m kemscfilter.ratio_spread $(SPREAD_RUN)/tt $(SPREAD_RUN)/ss $(SPREAD_RUN)/ff --unit-sigma $$sigma"; \

@@ -73,6 +73,11 @@ The figures in section 4 hold over these conditions.
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, 125 C, resistors and capacitors low). The
 mismatch rows run 40 fixed-seed samples at ss, 1.62 V, at -40 and 125 C.
+Their MIM units vary as the kit's sky130_fd_pr__cap_mim_m3_1 model sets
+(sw_mm_cmim, 0.047 % sigma per 10 x 10 um unit), about one sixth of the
+plan's 0.28 % budget. Seeded draws at 0.28 % per unit on the extracted
+core give alpha a sigma of 0.20 % and a worst f-3dB error of +1.65 % in 80
+draws at ff (`make mim_ratio_spread`, runs/mim_ratio_spread.txt).
 
 ## 4 Characteristics
 

@@ -24,6 +24,7 @@ schematic.
 - Core extracted, the buffer, bias and clock generator from their
   schematics: bufcap, core_extracted, faults, leakage, mc300, twophase and
   model.
+- Core extracted alone: mim_ratio_spread.
 - Every leaf extracted, the first drawn clock generator: cx_attempts
   (revision c1d5ac0; its two variant patches were committed in the next
   revision, 77a0c3d, unchanged). The clock generator plays no part in its
