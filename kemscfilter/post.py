@@ -17,6 +17,9 @@ LEVEL_CHANGE  = 1e-3     # V, VIN leaving a DC level
 TONE_SETTLE   = 80       # cycles from the tone start to the DFT
 TONE_SAMPLES  = 20
 TONE_CYCLES   = 0.45     # tone cycles per clock cycle
+TONE_PERIODS  = 9        # tone periods in the DFT window of 20 cycles
+IMAGE_PERIODS = 11       # 0.55 fclk, the image about fclk/2
+TONE_POINTS   = 400      # uniform points per clock cycle
 SWEEP_SETTLE  = 100      # cycles from the tone start to the DFT
 SWEEP_SAMPLES = 200
 
@@ -176,9 +179,23 @@ def measure_tone(path, vdd=None, fclk=None):
     if not amplitude_out > 0:
         raise MeasureError("no tone in vout at 0.45 fclk")
 
+    # whole VOUT waveform, tone and image
+    if first + TONE_SAMPLES >= len(ends):
+        raise MeasureError(f"the record ends before {TONE_SETTLE + TONE_SAMPLES + 1} "
+                           "cycles of tone")
+    start, stop = ends[first], ends[first + TONE_SAMPLES]
+    count = TONE_POINTS * TONE_SAMPLES
+    continuous_in = abs(tone.waveform_bin(time, vin, start, stop, TONE_PERIODS, count))
+    held = abs(tone.waveform_bin(time, vout, start, stop, TONE_PERIODS, count))
+    image = abs(tone.waveform_bin(time, vout, start, stop, IMAGE_PERIODS, count))
+    if not (held > 0 and image > 0):
+        raise MeasureError("no tone or no image in the vout waveform")
+
     return {
-        "dc_gain":  gain,
-        "atten_db": 20 * np.log10(gain * amplitude_in / amplitude_out),
+        "dc_gain":        gain,
+        "atten_db":       20 * np.log10(gain * amplitude_in / amplitude_out),
+        "vout_atten_db":  20 * np.log10(gain * continuous_in / held),
+        "image_atten_db": 20 * np.log10(gain * continuous_in / image),
     }
 
 

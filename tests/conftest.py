@@ -126,19 +126,36 @@ def step_record(path, fclk=1e6, alpha=15.0, levels=(0.3, 0.5), before=40, after=
 # ----------------------------------------------------------------------------
 
 def tone_record(path, fclk=1e6, levels=(0.3, 0.4), amplitude=0.15, gain=0.998, offset=3e-3,
-                atten_db=30.0, phase=0.7, dc_cycles=30, step_cycles=40, tone_cycles=110):
-    """VIN step then a 0.45 fclk tone, with VOUT set atten_db below gain times VIN."""
+                atten_db=30.0, phase=0.7, dc_cycles=30, step_cycles=40, tone_cycles=110,
+                held=False, image_atten_db=None, image_phase=-0.4):
+    """VIN step then a 0.45 fclk tone, with VOUT set atten_db below gain times VIN.
+
+    held makes VOUT a staircase: VIN taken at each fall of PHI1 and held from
+    the next rise of PHI2. image_atten_db adds a 0.55 fclk tone to a VOUT
+    that is not held.
+    """
     clock = Clock(fclk, dc_cycles + step_cycles + tone_cycles)
     step = clock.starts[dc_cycles]
     start = clock.starts[dc_cycles + step_cycles] + 0.3 * clock.period
     time = clock.grid(extra=[step, step + EDGE, start], points_per_cycle=40)
 
-    angle = 2 * np.pi * 0.45 * fclk * (time - start)
-    toned = time >= start
-    dc = np.interp(time, [0, step, step + EDGE, clock.stop], [levels[0], levels[0], levels[1], levels[1]])
-    vin = np.where(toned, levels[1] + amplitude * np.sin(angle), dc)
+    def dc_at(when):
+        return np.interp(when, [0, step, step + EDGE, clock.stop], [levels[0], levels[0], levels[1], levels[1]])
+
+    def tone_at(when, ratio, shift):
+        return np.where(when >= start, np.sin(2 * np.pi * ratio * fclk * (when - start) + shift), 0.0)
+
+    vin = dc_at(time) + amplitude * tone_at(time, 0.45, 0.0)
     scale = 10 ** (-atten_db / 20)
-    vout = offset + gain * np.where(toned, levels[1] + scale * amplitude * np.sin(angle + phase), dc)
+    if held:
+        sampled = dc_at(clock.phi1_fall) + scale * amplitude * tone_at(clock.phi1_fall, 0.45, phase)
+        steps = np.concatenate([[levels[0]], sampled])
+        vout = offset + gain * steps[np.searchsorted(clock.phi2_rise, time, side="right")]
+    else:
+        vout = offset + gain * (dc_at(time) + scale * amplitude * tone_at(time, 0.45, phase))
+        if image_atten_db is not None:
+            image_scale = 10 ** (-image_atten_db / 20)
+            vout += gain * image_scale * amplitude * tone_at(time, 0.55, image_phase)
 
     columns = {
         "time": time,

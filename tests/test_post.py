@@ -156,6 +156,57 @@ def test_tone_cut_short(tone_file):
 
 
 # ----------------------------------------------------------------------------
+# Tone: the whole VOUT waveform
+# ----------------------------------------------------------------------------
+
+def hold_droop_db(ratio):
+    """Loss of a one-cycle zero-order hold at ratio fclk."""
+    return -20 * np.log10(abs(np.sinc(ratio)))
+
+
+def test_held_staircase_droop_and_image(tone_file):
+    figures = post.measure_tone(tone_file(held=True, atten_db=30))
+    assert figures["atten_db"] == pytest.approx(30, abs=1e-3)
+    assert figures["vout_atten_db"] == pytest.approx(30 + hold_droop_db(0.45), abs=0.01)
+    assert figures["image_atten_db"] == pytest.approx(30 + hold_droop_db(0.55), abs=0.01)
+    # 3.12 and 4.86 dB apart, so the two bins are not read from one another
+    assert hold_droop_db(0.55) - hold_droop_db(0.45) > 1.5
+
+
+def test_continuous_tone_has_no_droop(tone_file):
+    figures = post.measure_tone(tone_file(atten_db=30, image_atten_db=45))
+    assert figures["vout_atten_db"] == pytest.approx(30, abs=0.01)
+    assert figures["image_atten_db"] == pytest.approx(45, abs=0.01)
+
+
+def test_doubled_held_tone_is_caught(tone_file):
+    single = post.measure_tone(tone_file(held=True, atten_db=30))
+    double = post.measure_tone(tone_file(held=True, atten_db=30 - 20 * np.log10(2)))
+    assert single["vout_atten_db"] - double["vout_atten_db"] == pytest.approx(6.02, abs=0.01)
+    assert single["image_atten_db"] - double["image_atten_db"] == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("tone_db, image_db", [(32.0, 38.0), (38.0, 32.0)])
+def test_tone_and_image_are_not_swapped(tone_file, tone_db, image_db):
+    figures = post.measure_tone(tone_file(atten_db=tone_db, image_atten_db=image_db))
+    assert figures["vout_atten_db"] == pytest.approx(tone_db, abs=0.01)
+    assert figures["image_atten_db"] == pytest.approx(image_db, abs=0.01)
+
+
+def test_sampled_row_figure_ignores_the_hold(tone_file):
+    sampled = post.measure_tone(tone_file(atten_db=30))
+    held = post.measure_tone(tone_file(atten_db=30, held=True))
+    assert held["atten_db"] == pytest.approx(sampled["atten_db"], abs=1e-3)
+
+
+def test_waveform_window_one_cycle_short(tone_file):
+    # 100 cycles of tone hold the 20 sampled ends of phi1 but not the fall
+    # that closes the whole-waveform window.
+    with pytest.raises(MeasureError, match="101 cycles of tone"):
+        post.measure_tone(tone_file(tone_cycles=100))
+
+
+# ----------------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------------
 
@@ -227,7 +278,18 @@ def test_command_line_tone(tone_file):
     path = tone_file()
     result = run("tone", path.parent)
     assert result.returncode == 0, result.stdout
-    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["dc_gain", "atten_db"]
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
+        "dc_gain", "atten_db", "vout_atten_db", "image_atten_db"]
+
+
+@pytest.mark.parametrize("case", ["absent.dat", "empty.dat", "garbled.dat", "nan.dat"])
+def test_command_line_tone_failure(tmp_path, case):
+    if (CASES / case).exists():
+        shutil.copy(CASES / case, tmp_path / "tone.dat")
+    result = run("tone", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.startswith("Error: ")
+    assert " = " not in result.stdout
 
 
 @pytest.mark.parametrize("case", ["absent.dat", "empty.dat", "garbled.dat", "no_phi2.dat"])

@@ -157,7 +157,7 @@ loads VOUT with 10 pF.
 | Bench | Prints | Rows |
 |-------|--------|------|
 | step | f3db_hz, f3db_err_pct, offset_mv, alpha, gap_ns, dead_ns | f3db, tuning, mc_offset, mc_f3db |
-| tone | dc_gain, atten_db | atten |
+| tone | dc_gain, atten_db, and as design figures vout_atten_db and image_atten_db (the whole VOUT waveform at 0.45 and 0.55 fs) | atten |
 | testmode | tm_offset_mv, clk_offset_mv, tm_diff_mv | tm_offset, range |
 | loop | pm_deg, gbw_hz, dc_gain_db | phase_margin |
 | supply | idd_ua | supply |
