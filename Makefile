@@ -187,7 +187,7 @@ leakage: netlist layout
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --schematic --out build/runs/leakage.schematic -j 4); \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --out build/runs/leakage.extracted -j 4))
 
-# the buffer's input capacitance that the core bench puts on X
+# the buffer's input capacitance on the schematic
 bufcap: netlist
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml bufcap --corner tt$(,)ss$(,)ff --schematic --out build/runs/bufcap -j 3))

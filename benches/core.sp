@@ -3,6 +3,8 @@ kemscfilter core step response with ideal phases
 * core.sp  pole of node X, the core alone
 * ============================================================================
 .include "../build/netlist/kemscfilter_core.spice"
+.include "../build/netlist/kemscfilter_buffer.spice"
+.include "../build/netlist/kemscfilter_bias.spice"
 
 .param fclk  = 1e6
 .param tper  = {1/fclk}
@@ -13,12 +15,19 @@ kemscfilter core step response with ideal phases
 .param tend  = {ttm + 141*tper}
 
 * ----------------------------------------------------------------------------
-* Buffer input on X
+* Buffer and bias on X
 * ----------------------------------------------------------------------------
-* Charge per volt drawn at INP by the closed follower into 10 pF, half a
-* period after a small step: 40.8 fF at tt from the bufcap bench on the
-* schematic (make bufcap, runs/bufcap.txt).
-.param cin = 40.8f
+* X is loaded by the closed follower into 10 pF, so it draws the input
+* charge of the bench's own corner. A fixed capacitor would carry one
+* corner's figure to the others, and a deck is given its supply and
+* temperature but not its process. The buffer and bias are not cells of
+* this configuration and run from their schematics, whose input charge is
+* about 4 fF below the extracted buffer's (runs/cx_attempts.txt).
+vdd     vdd   0   {vdd}
+.include "bias_sink.spice"
+xbuffer x     out out vbp vdd 0 kemscfilter_buffer
+xbias   ibias vbp vdd 0 kemscfilter_bias
+cload   out   0   10p
 
 * ----------------------------------------------------------------------------
 * Phases
@@ -44,7 +53,6 @@ rphi2b  phi2bs  phi2b   100
 vsig  vsig 0   pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0.5)
 rin   vsig vin 1k
 xdut  vin x phi1 phi1b phi2 phi2b 0 kemscfilter_core
-cin   x    0   {cin}
 
 .save v(vsig) v(x) v(phi1) v(phi2)
 .tran 2n {tend}

@@ -192,9 +192,10 @@ the core was drawn.
        10 pF draws at INP half a clock period after a small step.
      - bufcap bench: 40.8, 44.7 and 37.4 fF at tt, ss and ff on the
        schematic (runs/bufcap.txt), 45.0, 49.0 and 41.6 fF with the buffer
-       extracted (runs/cx_attempts.txt). The core bench loads X with the tt
-       figure, and the model takes the figure of its own corner from the
-       bufcap deck as part of Cx. Row agreement, leaves extracted: at most
+       extracted (runs/cx_attempts.txt). The core bench loads X with the
+       closed buffer and bias from their schematics at its own corner, and
+       the model takes the figure of its own corner from the bufcap deck as
+       part of Cx. Row agreement, leaves extracted: at most
        -0.09 %. The total on X besides C2 is over the plan's 60 fF
        (core_x_load.rst, ``signoff/pending``).
    * - DR14

@@ -163,7 +163,7 @@ loads VOUT with 10 pF.
 | supply | idd_ua | supply |
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
-| core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the buffer's input capacitance | core_f3db |
+| core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the closed buffer and bias (schematics) of the same corner into 10 pF | core_f3db |
 | corecap | C1, everything on CTOP besides C1 (cc_ff), C(X) (cx_ff), alpha of the core | none (design run) |
 | bufcap | the buffer's input capacitance: charge per volt at INP half a period after a 10 mV step, closed loop into 10 pF | none (design run) |
 | leak | leakage into X, CTOP and the buffer gate, and the offset that C1 carries back at 0.25 MHz | none (design run) |
