@@ -1,6 +1,6 @@
-=====================================================
+======================================================
 Core bench loaded X with the typical buffer input only
-=====================================================
+======================================================
 
 Failure
 =======

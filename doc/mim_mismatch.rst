@@ -13,11 +13,12 @@ scales its capacitance by
     1 + sw_mm_cmim AGAUSS(0, 1, 1) / sqrt(wc lc mult)
 
 where wc and lc are the drawn W and L plus the edge bias sw_cap_mim_dw
-(0.15 um at the nominal capacitor corner) and sw_mm_cmim is 4.7e-3 um
-("MIM capacitor Ca CBCM data" in the models' global matching constants).
-A 10 x 10 um unit therefore has 0.047 % sigma on its drawn area, or 0.046 %
-with the edge bias. C1 and C2 are instance arrays of single units
-(C1[1:0], C2[29:0], MF=1), so each of the 32 units draws its own number.
+(0.15 um at the nominal capacitor corner). sw_mm_cmim is 4.7e-3 um, listed
+as "MIM capacitor Ca CBCM data" among the matching constants of the kit's
+global model parameters. A 10 x 10 um unit therefore has 0.047 % sigma on
+its drawn area, or 0.046 % with the edge bias. C1 and C2 are instance
+arrays of single units (C1[1:0], C2[29:0], MF=1), so each of the 32 units
+draws its own number.
 
 The relative sigma of alpha = C2/C1 is the unit's sigma times
 sqrt(1/2 + 1/30), about 0.73 times it, and slightly less once the
