@@ -143,6 +143,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | twophase | runs/twophase.txt | one 2 MHz step record fitted at the end of phi1 and at the end of phi2 |
 | core_extracted | runs/core_extracted.txt | core and corecap benches on the schematic and the extracted core, and C(CTOP) and C(X) from the extracted netlist |
 | bufcap | runs/bufcap.txt | the buffer's input capacitance on the schematic |
+| mim_ratio_spread | runs/mim_ratio_spread.txt | corecap on the extracted core, then 80 seeded draws of the 32 MIM units at 0.28 % and 0.047 % sigma per unit |
 | faults | runs/faults.txt | the planted faults, recorded when only the core was drawn |
 | ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
 
@@ -156,13 +157,13 @@ loads VOUT with 10 pF.
 | Bench | Prints | Rows |
 |-------|--------|------|
 | step | f3db_hz, f3db_err_pct, offset_mv, alpha, gap_ns, dead_ns | f3db, tuning, mc_offset, mc_f3db |
-| tone | dc_gain, atten_db | atten |
+| tone | dc_gain, atten_db, and as design figures vout_atten_db and image_atten_db (the whole VOUT waveform at 0.45 and 0.55 fs) | atten |
 | testmode | tm_offset_mv, clk_offset_mv, tm_diff_mv | tm_offset, range |
 | loop | pm_deg, gbw_hz, dc_gain_db | phase_margin |
 | supply | idd_ua | supply |
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
-| core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the buffer's input capacitance | core_f3db |
+| core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the closed buffer and bias (schematics) of the same corner into 10 pF | core_f3db |
 | corecap | C1, everything on CTOP besides C1 (cc_ff), C(X) (cx_ff), alpha of the core | none (design run) |
 | bufcap | the buffer's input capacitance: charge per volt at INP half a period after a 10 mV step, closed loop into 10 pF | none (design run) |
 | leak | leakage into X, CTOP and the buffer gate, and the offset that C1 carries back at 0.25 MHz | none (design run) |
