@@ -138,7 +138,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts
+.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts bias_buffer_pd
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -191,6 +191,13 @@ leakage: netlist layout
 bufcap: netlist
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml bufcap --corner tt$(,)ss$(,)ff --schematic --out build/runs/bufcap -j 3))
+
+# buffer and bias in power-down, item by item, and the wake after EN rises
+bias_buffer_pd: netlist
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter_buffer.toml buffer_pd --corner tt$(,)ss$(,)ff --schematic --out build/runs/bias_buffer_pd -j 2); \
+	  $(call simulate,signoff/kemscfilter_buffer.toml buffer_pd --corner ff --at vdd=1.62 --at temp=125 --schematic --out build/runs/bias_buffer_pd.low -j 1); \
+	  $(call simulate,signoff/kemscfilter_buffer.toml pass_switch --corner tt$(,)ss$(,)ff --schematic --out build/runs/pass_switch -j 2))
 
 # the model's benches at the three corners, with the CPU time of each run
 model: netlist layout

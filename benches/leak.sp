@@ -31,8 +31,8 @@ xshare  vsig xshare 0 vdd vdd 0 vss kemscfilter_core
 * ----------------------------------------------------------------------------
 .include "bias_sink.spice"
 vinp   inp    0  {vin}
-xbuffer inp out out vbp vdd vss kemscfilter_buffer
-xbias   ibias vbp vdd vss kemscfilter_bias
+xbuffer inp out out vbp vdd vdd vss kemscfilter_buffer
+xbias   ibias vdd vbp vdd vss kemscfilter_bias
 cload   out   0  10p
 
 * parameters read back in the control block

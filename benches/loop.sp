@@ -21,8 +21,8 @@ vin    source 0    {vin}
 rin    source inp  1k
 cx     inp    0    6p
 
-xbuffer inp inn out vbp vdd vss kemscfilter_buffer
-xbias   ibias vbp vdd vss kemscfilter_bias
+xbuffer inp inn out vbp vdd vdd vss kemscfilter_buffer
+xbias   ibias vdd vbp vdd vss kemscfilter_bias
 cload   out   0   10p
 
 * ----------------------------------------------------------------------------

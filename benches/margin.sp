@@ -21,8 +21,8 @@ vin    source 0    {vin}
 rin    source inp  1k
 cx     inp    0    6p
 
-xbuffer inp out out vbp vdd vss kemscfilter_buffer
-xbias   ibias vbp vdd vss kemscfilter_bias
+xbuffer inp out out vbp vdd vdd vss kemscfilter_buffer
+xbias   ibias vdd vbp vdd vss kemscfilter_bias
 cload   out   0   10p
 
 .control
@@ -50,6 +50,12 @@ if margin < margin_min
   let margin_min = margin
 end
 echo "margin_min = $&margin_min"
+
+* M6 against the load: STAGE1 less MIRROR, and the follower offset
+let stage1_shift_mv = 1e3*(v(xbuffer.stage1) - v(xbuffer.mirror))
+let offset_mv = 1e3*(v(out) - v(inp))
+echo "stage1_shift_mv = $&stage1_shift_mv"
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end

@@ -16,6 +16,9 @@ T {@name} 85 -80 0 0 0.2 0.2 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=IBIAS dir=inout}
 L 7 -100 -40 -80 -40 {}
 T {IBIAS} -75 -46 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=EN dir=in}
+L 7 -100 -20 -80 -20 {}
+T {EN} -75 -26 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VBP dir=out}
 L 7 80 0 100 0 {}
 T {VBP} 75 -6 0 1 0.15 0.15 {}

@@ -13,7 +13,8 @@ T {well on VDD, so the body effect raises Vsg at VIN 0.2 V, ff, 125 C} -140 -325
 T {M3, M4 load, lvt at W/L 7.5 so the pair stays saturated at VIN 0.2 V} -140 -20 0 0 0.2 0.2 {}
 T {120 um2 each for flicker noise and under 1 mV of offset.} -140 -5 0 0 0.2 0.2 {}
 T {Each side two halves of W 15, drawn ABBA under the pair} -140 10 0 0 0.2 0.2 {}
-T {M6 second stage, 16 times the load W/L for equal Vgs and no systematic offset} 1060 -40 0 0 0.2 0.2 {}
+T {M6 second stage, 8 times the load current at 16 times its W/L, so half its current density} 1060 -55 0 0 0.2 0.2 {}
+T {STAGE1 then sits up to 12 mV from MIRROR, and the first-stage gain of about 50 divides that} 1060 -40 0 0 0.2 0.2 {}
 T {weak inversion keeps Vdsat under 0.1 V at OUT 0.2 V. L 1.5 for gain} 1060 -25 0 0 0.2 0.2 {}
 T {RZ about 4 kohm, near (1 + CL/Cc)/gm2 at 125 C to cancel the output pole} 640 -290 0 0 0.2 0.2 {}
 T {CC 5 units of 1 pF for unity gain near 2 MHz} 640 -160 0 0 0.2 0.2 {}
@@ -22,8 +23,9 @@ C {ipin.sym} -700 -550 0 0 {name=p1 lab=INP}
 C {ipin.sym} -700 -520 0 0 {name=p2 lab=INN}
 C {opin.sym} -700 -490 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -700 -460 0 0 {name=p4 lab=VBP}
-C {iopin.sym} -700 -430 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -700 -400 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -700 -430 0 0 {name=p7 lab=EN}
+C {iopin.sym} -700 -400 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -700 -370 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -420 0 0 {name=MT1
 W=30
 L=2
@@ -377,3 +379,79 @@ C {lab_pin.sym} 580 -260 2 0 {name=l63 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=CC[4:0] model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l64 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 600 -70 0 0 {name=l65 sig_type=std_logic lab=OUT}
+T {MHS holds STAGE1 at VSS in power-down, so M6 is off} 1060 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=MHS
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 130 0 0 {name=l82 sig_type=std_logic lab=STAGE1}
+C {lab_pin.sym} 980 160 2 0 {name=l83 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1020 190 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 160 0 0 {name=l85 sig_type=std_logic lab=VSS}
+T {MHO pulls OUT to VSS in power-down. W 1 holds OUT near 1 mV against} 1060 240 0 0 0.2 0.2 {}
+T {the sources' off current of about 0.5 uA at ff, 125 C} 1060 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MHO
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 270 0 0 {name=l86 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 980 300 2 0 {name=l87 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1020 330 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 300 0 0 {name=l89 sig_type=std_logic lab=VSS}
+T {MEP, MEN complement of EN. L 0.5 because L 0.15 leaks near 0.1 uA per um at ff, 125 C} 660 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MEP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 130 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 160 2 0 {name=l91 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 620 190 0 0 {name=l92 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 620 160 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MEN
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 230 0 0 {name=l94 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 580 260 2 0 {name=l95 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 620 290 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 260 0 0 {name=l97 sig_type=std_logic lab=VSS}

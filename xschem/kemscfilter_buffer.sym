@@ -25,6 +25,9 @@ T {OUT} 75 -6 0 1 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VBP dir=in}
 L 7 -100 0 -80 0 {}
 T {VBP} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=EN dir=in}
+L 7 -100 20 -80 20 {}
+T {EN} -75 14 0 0 0.15 0.15 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 L 7 0 -80 0 -60 {}
 T {VDD} -12 -55 0 0 0.15 0.15 {}

@@ -15,8 +15,8 @@ rbias  ibias  0  20meg
 * The step source drives INP directly, so its current is the buffer's own
 * input charge and nothing else.
 vstep  inp    0    pwl(0 {vin} {tstep} {vin} {tstep + 2n} {vin + dv})
-xbuffer inp out out vbp vdd vss kemscfilter_buffer
-xbias   ibias vbp vdd vss kemscfilter_bias
+xbuffer inp out out vbp vdd vdd vss kemscfilter_buffer
+xbias   ibias vdd vbp vdd vss kemscfilter_bias
 cload   out   0   10p
 
 .save i(vstep) v(out)

@@ -15,8 +15,8 @@ ibias  ibias  0  5u
 rbias  ibias  0  20meg
 
 vinp   inp    0  dc {vin} ac 1
-xbuffer inp out out vbp vdd vss kemscfilter_buffer
-xbias   ibias vbp vdd vss kemscfilter_bias
+xbuffer inp out out vbp vdd vdd vss kemscfilter_buffer
+xbias   ibias vdd vbp vdd vss kemscfilter_bias
 cload   out   0   10p
 
 .noise v(out) vinp dec 50 10 {0.55*fclk} 1

@@ -8,8 +8,8 @@ ibias  ibias  0  5u
 rbias  ibias  0  20meg
 
 vinp   inp    0  0.4
-xbuffer inp out out vbp vdd vss kemscfilter_buffer
-xbias   ibias vbp vdd vss kemscfilter_bias
+xbuffer inp out out vbp vdd vdd vss kemscfilter_buffer
+xbias   ibias vdd vbp vdd vss kemscfilter_bias
 cload   out   0   10p
 
 .control

@@ -31,8 +31,8 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 |------|-------|----------|
 | kemscfilter_clkgen | CLK TM PHI1 PHI1B PHI2 PHI2B VDD VSS | input inverter, cross-coupled NOR2 pair with long-L delay inverters, TM gating, phase drivers and complement inverters |
 | kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
-| kemscfilter_buffer | INP INN OUT VBP VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor |
-| kemscfilter_bias | IBIAS VBP VDD VSS | PMOS diode and an RC filter on VBP |
+| kemscfilter_buffer | INP INN OUT VBP EN VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor, power-down pull-downs on STAGE1 and OUT |
+| kemscfilter_bias | IBIAS EN VBP VDD VSS | PMOS diode and an RC filter on VBP, IBIAS pass switch and clamp, VBP pull-up for power-down |
 | kemscfilter | VIN VOUT CLK TM IBIAS VDD VSS | the four leaves and the routes between them |
 
 The buffer's inverting input INN is a port of its own so that the loop-gain
