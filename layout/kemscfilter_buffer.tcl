@@ -9,6 +9,9 @@
 # rail, the PMOS row (current sources with the input pair at its centre),
 # the NMOS row (mirror load under the pair, RZ and the second stage to the
 # east), the VSS rail, a channel for INN, and the five Cc units on top.
+# The EN inverter sits west of the NMOS row in a small VDD well fed from a
+# source dummy. ENB runs on met2 under the NMOS row to MHO beside OUT's
+# strap and to MHS east of M6.
 
 set width      124.0
 set centre     62.0
@@ -64,6 +67,17 @@ set load {
 
 set rz_x   80.5
 set m6_x   100.0
+
+set en_y       17.64
+set enb_y      16.0
+set well_y     15.0
+set mep_x      6.0
+set men_x      11.0
+set logic_y    17.0
+set mho_x      26.0
+set mho_y      27.0
+set mhs_x      118.5
+set mhs_y      19.14
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -147,6 +161,12 @@ set rz   [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
               w 0.35 l 3 m 1 nx 1 guard 0]
 set mim  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
               w 22 l 22]
+set plog [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+              w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 0]
+set nout [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+              w 1 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1]
+set nlog [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+              w 0.5 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1]
 
 cellname create kemscfilter_buffer
 load kemscfilter_buffer
@@ -356,6 +376,67 @@ stack 95.0 $out_y 2 3
 rect m3 [expr {$cap_x0 + 4 * $cap_pitch}] [expr {$cap_y - 11.2}] $width [expr {$cap_y - 10.2}]
 
 # ----------------------------------------------------------------------------
+# EN inverter
+# ----------------------------------------------------------------------------
+# Unit offsets: strips at -0.395 and 0.395, from y -0.68 to 0.32 for the
+# pfet with its gate pad centred at 0.64, and from -0.095 to 0.405 for the
+# W 0.5 nfet with its gate pad centred at -0.37. VDD comes up on met3 from
+# the first strip of the west source dummy.
+
+rect nwell [expr {$mep_x - 3.0}] 14.4 [expr {$mep_x + 3.0}] 18.2
+rail nsub $well_y [expr {$mep_x - 2.4}] [expr {$mep_x + 2.4}] \
+    [expr {$mep_x - 2.6}] [expr {$mep_x + 2.6}]
+set dummy_strip [expr {7.4 - 3.435}]
+stack $dummy_strip 6.0 1 3
+vwire m3 $dummy_strip 6.0 $well_y
+stack $dummy_strip $well_y 1 3
+
+place $plog XMEP $mep_x $logic_y
+place $nlog XMEN $men_x $logic_y
+tie [expr {$mep_x - 0.395}] [expr {$logic_y - 0.6}] $well_y
+tie [expr {$men_x - 0.395}] [expr {$logic_y + 0.3}] $vss_y
+
+# EN from the west edge to both gates
+stack $mep_x $en_y 1 2
+hwire m2 $en_y 0.0 [expr {$men_x - 1.2}]
+set en_jog [expr {$men_x - 1.2}]
+stack $en_jog $en_y 1 2
+tie $en_jog [expr {$logic_y - 0.485}] $en_y
+rect m1 [expr {$en_jog - 0.115}] [expr {$logic_y - 0.485}] \
+        [expr {$men_x + 0.23}] [expr {$logic_y - 0.255}]
+
+# ENB trunk from both drains
+set mep_mid [expr {$logic_y - 0.18}]
+set men_mid [expr {$logic_y + 0.155}]
+stack [expr {$mep_x + 0.395}] $mep_mid 1 2
+stack [expr {$men_x + 0.395}] $men_mid 1 2
+vwire m2 [expr {$mep_x + 0.395}] $enb_y $mep_mid 0.4
+vwire m2 [expr {$men_x + 0.395}] $enb_y $men_mid 0.4
+hwire m2 $enb_y [expr {$mep_x + 0.195}] [expr {$mhs_x + 0.2}]
+
+# ----------------------------------------------------------------------------
+# MHO on OUT, MHS on STAGE1
+# ----------------------------------------------------------------------------
+
+place $nout XMHO $mho_x $mho_y
+tie [expr {$mho_x - 0.395}] [expr {$mho_y + 0.3}] $vss_y
+set mho_mid [expr {$mho_y + 0.155}]
+stack [expr {$mho_x + 0.395}] $mho_mid 1 3
+hwire m3 $mho_mid [expr {$mho_x + 0.395}] 28.0
+set mho_gate [expr {$mho_y - 0.62}]
+stack 24.8 $mho_gate 1 2
+vwire m2 24.8 $enb_y $mho_gate 0.4
+rect m1 24.8 [expr {$mho_gate - 0.115}] [expr {$mho_x + 0.23}] [expr {$mho_gate + 0.115}]
+
+# MHS drain on M6's gate line, extended east
+place $nlog XMHS $mhs_x $mhs_y
+tie [expr {$mhs_x + 0.395}] [expr {$mhs_y + 0.3}] $vss_y
+rect m1 [expr {$m6_x + 15.9}] [expr {$out_y - 5.405}] [expr {$mhs_x - 0.28}] [expr {$out_y - 5.005}]
+set mhs_gate [expr {$mhs_y - 0.37}]
+stack $mhs_x $mhs_gate 1 2
+vwire m2 $mhs_x $enb_y $mhs_gate 0.4
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -369,14 +450,15 @@ pin INP m4 [expr {$centre - 0.25}] 0.0 [expr {$centre + 0.25}] 0.5 1
 pin INN m2 [expr {$width - 0.5}] [expr {$inn_y - 0.2}] $width [expr {$inn_y + 0.2}] 2
 pin OUT m3 [expr {$width - 0.5}] [expr {$cap_y - 11.2}] $width [expr {$cap_y - 10.2}] 3
 pin VBP m2 0.0 [expr {$vbp_y - 0.2}] 0.5 [expr {$vbp_y + 0.2}] 4
-pin VDD m1 0.0 [expr {$vdd_y - 0.3}] 0.5 [expr {$vdd_y + 0.3}] 5
-pin VSS m1 0.0 [expr {$vss_y - 0.3}] 0.5 [expr {$vss_y + 0.3}] 6
+pin EN  m2 0.0 [expr {$en_y - 0.2}] 0.5 [expr {$en_y + 0.2}] 5
+pin VDD m1 0.0 [expr {$vdd_y - 0.3}] 0.5 [expr {$vdd_y + 0.3}] 6
+pin VSS m1 0.0 [expr {$vss_y - 0.3}] 0.5 [expr {$vss_y + 0.3}] 7
 
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
 
 select top cell
-writeall force $unit $half $sink $gain $rz $mim kemscfilter_buffer
+writeall force $unit $half $sink $gain $rz $mim $plog $nout $nlog kemscfilter_buffer
 gds write kemscfilter_buffer
 quit -noprompt

@@ -49,7 +49,7 @@ T {it drops about 20 mV at ss, 1.62 V, -40 C. L 1 keeps its off leakage near 0.1
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MS
 W=20
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -190,8 +190,8 @@ pictures`).
 | Cell | Size (um) | Notes |
 |------|-----------|-------|
 | kemscfilter_core | 149.9 x 78.9 | 6 x 10 MIM units with the C1 pair on the diagonal at the centre and a dummy ring; the switch row as one shared-diffusion chain under the array's long edge, CTOP straight down the column gap that the C1 pair faces |
-| kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top |
-| kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row; abuts the buffer's west edge |
+| kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top, EN inverter to the west and the power-down pull-downs beside OUT's strap and east of M6 |
+| kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row, the pass switch in an n-well of its own and the other power-down devices under CF; abuts the buffer's west edge, EN and VBP meeting by abutment |
 | kemscfilter_clkgen | 79.0 x 6.5 | one row of 34 devices on met2 rails with a met2 channel above |
 | kemscfilter | 182.9 x 154.5 | clock generator under the core with a routing channel, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side |
 
