@@ -192,12 +192,21 @@ bufcap: netlist
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml bufcap --corner tt$(,)ss$(,)ff --schematic --out build/runs/bufcap -j 3))
 
-# buffer and bias in power-down, item by item, and the wake after EN rises
-bias_buffer_pd: netlist
+# Buffer and bias in power-down, item by item, and the wake after EN rises;
+# the pass switch candidates; the loop on the extracted cells; the power-down
+# bench on a copy with the planted pass switch fault.
+PD_FAULT := build/variants/bias_pd_path
+bias_buffer_pd: netlist layout
+	$(call patched_copy,$(PD_FAULT),tests/faults/bias_pd_path.patch)
+	$(MAKE) -s -C $(PD_FAULT) netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter_buffer.toml buffer_pd --corner tt$(,)ss$(,)ff --schematic --out build/runs/bias_buffer_pd -j 2); \
 	  $(call simulate,signoff/kemscfilter_buffer.toml buffer_pd --corner ff --at vdd=1.62 --at temp=125 --schematic --out build/runs/bias_buffer_pd.low -j 1); \
-	  $(call simulate,signoff/kemscfilter_buffer.toml pass_switch --corner tt$(,)ss$(,)ff --schematic --out build/runs/pass_switch -j 2))
+	  $(call simulate,signoff/kemscfilter_buffer.toml pass_switch --corner tt$(,)ss$(,)ff --schematic --out build/runs/pass_switch -j 2); \
+	  $(call simulate,signoff/kemscfilter_buffer.toml loop --corner tt$(,)ss$(,)ff --out build/runs/bias_buffer_loop -j 2); \
+	  echo "== copy with tests/faults/bias_pd_path.patch"; \
+	  cd $(PD_FAULT) && \
+	  $(call simulate,signoff/kemscfilter_buffer.toml buffer_pd --corner tt$(,)ss$(,)ff --schematic --out build/runs/bias_buffer_pd -j 2))
 
 # the model's benches at the three corners, with the CPU time of each run
 model: netlist layout
