@@ -35,7 +35,8 @@ off current, and the long one and the standard-threshold device do not
 conduct at ss, -40 C.
 
 MS is now pfet_01v8_lvt at W 20 um, L 1 um in an n-well of its own, tied to
-DIODE. With no body effect it drops 21.8 mV at ss, -40 C, 4.8 mV at tt and
-3.3 mV at ff, and its off current at ff, 125 C stays near 0.1 uA. The drop
+DIODE, drawn as four fingers of W 5 um. With no body effect it drops 21.9 mV
+at ss, -40 C, 4.9 mV at tt and 3.3 mV at ff, and its off current at ff,
+125 C is 0.14 uA (buffer_pd bench, schematic). The drop
 lowers only the pin, because no DC current flows in RB, so VBP and the
 buffer's headroom are unchanged.

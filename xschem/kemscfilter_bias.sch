@@ -45,7 +45,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CF model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 600 -330 0 0 {name=l8 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 600 -270 0 0 {name=l9 sig_type=std_logic lab=VDD}
 T {MS pass switch, lvt with its own well on DIODE. Without the body effect} 60 -160 0 0 0.2 0.2 {}
-T {it drops about 20 mV at ss, 1.62 V, -40 C. L 1 keeps its off leakage near 0.1 uA at ff, 125 C} 60 -145 0 0 0.2 0.2 {}
+T {it drops about 22 mV at ss, 1.62 V, -40 C. L 1 keeps its off current near 0.14 uA at ff, 125 C} 60 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MS
 W=20
 L=1

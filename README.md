@@ -143,6 +143,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | twophase | runs/twophase.txt | one 2 MHz step record fitted at the end of phi1 and at the end of phi2 |
 | core_extracted | runs/core_extracted.txt | core and corecap benches on the schematic and the extracted core, and C(CTOP) and C(X) from the extracted netlist |
 | bufcap | runs/bufcap.txt | the buffer's input capacitance on the schematic |
+| bias_buffer_pd | runs/bias_buffer_pd.txt | buffer and bias with EN low, item by item, and the wake at tt, ss, ff and ff at 1.62 V; the pass switch candidates; the loop on the extracted cells; the power-down bench on a copy with the planted pass switch fault |
 | faults | runs/faults.txt | the planted faults, recorded when only the core was drawn |
 | ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
 
