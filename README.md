@@ -31,8 +31,8 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 |------|-------|----------|
 | kemscfilter_clkgen | CLK TM PHI1 PHI1B PHI2 PHI2B VDD VSS | input inverter, cross-coupled NOR2 pair with long-L delay inverters, TM gating, phase drivers and complement inverters |
 | kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
-| kemscfilter_buffer | INP INN OUT VBP VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor |
-| kemscfilter_bias | IBIAS VBP VDD VSS | PMOS diode and an RC filter on VBP |
+| kemscfilter_buffer | INP INN OUT VBP EN VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor, power-down pull-downs on STAGE1 and OUT |
+| kemscfilter_bias | IBIAS EN VBP VDD VSS | PMOS diode and an RC filter on VBP, IBIAS pass switch and clamp, VBP pull-up for power-down |
 | kemscfilter | VIN VOUT CLK TM IBIAS VDD VSS | the four leaves and the routes between them |
 
 The buffer's inverting input INN is a port of its own so that the loop-gain
@@ -144,6 +144,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | core_extracted | runs/core_extracted.txt | core and corecap benches on the schematic and the extracted core, and C(CTOP) and C(X) from the extracted netlist |
 | bufcap | runs/bufcap.txt | the buffer's input capacitance on the schematic |
 | mim_ratio_spread | runs/mim_ratio_spread.txt | corecap on the extracted core, then 80 seeded draws of the 32 MIM units at 0.28 % and 0.047 % sigma per unit |
+| bias_buffer_pd | runs/bias_buffer_pd.txt | buffer and bias with EN low, item by item, and the wake at tt, ss, ff and ff at 1.62 V; the pass switch candidates; the loop on the extracted cells; the power-down bench on a copy with the planted pass switch fault |
 | faults | runs/faults.txt | the planted faults, recorded when only the core was drawn |
 | ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
 
@@ -191,8 +192,8 @@ pictures`).
 | Cell | Size (um) | Notes |
 |------|-----------|-------|
 | kemscfilter_core | 149.9 x 78.9 | 6 x 10 MIM units with the C1 pair on the diagonal at the centre and a dummy ring; the switch row as one shared-diffusion chain under the array's long edge, CTOP straight down the column gap that the C1 pair faces |
-| kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top |
-| kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row; abuts the buffer's west edge |
+| kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top, EN inverter to the west and the power-down pull-downs beside OUT's strap and east of M6 |
+| kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row, the pass switch in an n-well of its own and the other power-down devices under CF; abuts the buffer's west edge, EN and VBP meeting by abutment |
 | kemscfilter_clkgen | 79.0 x 6.5 | one row of 34 devices on met2 rails with a met2 channel above |
 | kemscfilter | 182.9 x 154.5 | clock generator under the core with a routing channel, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side |
 
