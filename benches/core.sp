@@ -25,8 +25,8 @@ kemscfilter core step response with ideal phases
 * about 4 fF below the extracted buffer's (runs/cx_attempts.txt).
 vdd     vdd   0   {vdd}
 .include "bias_sink.spice"
-xbuffer x     out out vbp vdd 0 kemscfilter_buffer
-xbias   ibias vbp vdd 0 kemscfilter_bias
+xbuffer x     out out vbp vdd vdd 0 kemscfilter_buffer
+xbias   ibias vdd vbp vdd 0 kemscfilter_bias
 cload   out   0   10p
 
 * ----------------------------------------------------------------------------
