@@ -6,16 +6,16 @@
 .include "../build/netlist/kemscfilter_buffer.spice"
 .include "../build/netlist/kemscfilter_bias.spice"
 
-.subckt kemscfilter VIN VOUT CLK TM IBIAS VDD VSS
+.subckt kemscfilter VIN VOUT CLK TM EN IBIAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xclkgen CLK TM PHI1 PHI1B PHI2 PHI2B VDD VSS kemscfilter_clkgen
+xclkgen CLK TM EN PHI1 PHI1B PHI2 PHI2B VDD VSS kemscfilter_clkgen
 xcore   VIN X PHI1 PHI1B PHI2 PHI2B VSS      kemscfilter_core
 * INN is tied to VOUT here, beside the buffer, so the loop bench can break it
-xbuffer X VOUT VOUT VBP VDD VSS              kemscfilter_buffer
-xbias   IBIAS VBP VDD VSS                    kemscfilter_bias
+xbuffer X VOUT VOUT VBP EN VDD VSS           kemscfilter_buffer
+xbias   IBIAS EN VBP VDD VSS                 kemscfilter_bias
 
 * ----------------------------------------------------------------------------
 * Wire loads, estimated until the top is drawn
@@ -31,5 +31,6 @@ cw_vout  VOUT  VSS 10f   $ 100 um, buffer to pin, including the INN return
 cw_vbp   VBP   VSS 5f    $ 50 um, bias to buffer
 cw_clk   CLK   VSS 10f   $ 100 um, pin to clock generator
 cw_tm    TM    VSS 10f   $ 100 um, pin to clock generator
+cw_en    EN    VSS 25f   $ 250 um, pin to clock generator, bias and buffer
 
 .ends kemscfilter
