@@ -28,7 +28,7 @@ buffer and bias items come from ``make bias_buffer_pd``
 (runs/bias_buffer_pd.txt), the clock generator's from ``make clkgen_pd``
 (runs/clkgen_pd.txt), and the total from the pd bench on the whole filter
 (``signoff sim signoff/kemscfilter.toml pd --corner tt,ss,ff --schematic``).
-The table gives the VDD current of each item in uA.
+The table gives the VDD current of each item in nA.
 
 .. list-table::
    :header-rows: 1
@@ -38,29 +38,29 @@ The table gives the VDD current of each item in uA.
      - ss
      - ff, 125 C
    * - Buffer current sources (VBP at VDD)
-     - 0.0003
-     - 0.0000
-     - 0.537
+     - 0.28
+     - 0.00001
+     - 537
    * - Bias pass switch (off, own well on the diode node)
-     - 0.0001
-     - 0.0000
-     - 0.140
+     - 0.11
+     - 0.000005
+     - 140
    * - n-well junctions of buffer and bias
-     - 0.00003
-     - 0.00003
-     - 0.0003
+     - 0.03
+     - 0.03
+     - 0.28
    * - Clock generator, phases held, CLK gated
-     - 0.0013
-     - 0.0000
-     - 0.774
+     - 1.32
+     - 0.05
+     - 774
    * - Sum of the items
-     - 0.0017
-     - 0.0001
-     - 1.451
+     - 1.74
+     - 0.07
+     - 1 451
    * - Whole filter, pd bench
-     - 0.0017
-     - 0.0001
-     - 1.451
+     - 1.73
+     - 0.07
+     - 1 451
 
 The core draws nothing from VDD. Its switch gates are driven by the clock
 generator, whose current includes them, and its junctions sit between
