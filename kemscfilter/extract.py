@@ -21,6 +21,10 @@ NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|transient op|stepping failed|simulation interrupted|"
                      r"analysis .* failed|no such vector|singular matrix", re.IGNORECASE)
+# ngspice tries dynamic gmin, then true gmin, then source stepping; a warning
+# that one of them failed is harmless once a later one completes
+STEP_WARNING   = re.compile(r"^\s*warning: (dynamic |true )?(gmin|source) stepping failed", re.IGNORECASE)
+STEP_COMPLETED = re.compile(r"^\s*note: (true )?(gmin|source) stepping completed", re.IGNORECASE)
 
 INJECTION_LEVELS = (0.2, 0.3, 0.4, 0.5, 0.6)
 INJECTION_FROM   = 30        # first cycle used, well past the release from test mode
@@ -103,9 +107,13 @@ class Simulator:
 
 
 def first_failure(log):
-    for line in log.splitlines():
-        if FAILURE.search(line):
-            return line.strip()
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if not FAILURE.search(line):
+            continue
+        if STEP_WARNING.search(line) and any(STEP_COMPLETED.search(later) for later in lines[index + 1:]):
+            continue
+        return line.strip()
     return None
 
 

@@ -56,6 +56,30 @@ def test_failures_in_the_log(line):
     assert extract.first_failure(f"Circuit: x\n{line}\nNo. of Data Rows : 4\n") == line.strip()
 
 
+RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+
+
+def test_recovered_operating_point():
+    assert extract.first_failure(f"Circuit: x\n{RECOVERED}Initial Transient Solution\n") is None
+
+
+def test_unrecovered_operating_point():
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+           "Warning: source stepping failed\nWarning: Transient op started\n")
+    assert extract.first_failure(log) == "Warning: Dynamic gmin stepping failed"
+
+
+def test_completion_before_the_failure_does_not_clear_it():
+    log = "Note: True gmin stepping completed\nWarning: Dynamic gmin stepping failed\n"
+    assert extract.first_failure(log) == "Warning: Dynamic gmin stepping failed"
+
+
+def test_recovery_clears_no_other_failure():
+    log = f"{RECOVERED}Error: measure settled find(AT) : out of interval\n"
+    assert extract.first_failure(log) == "Error: measure settled find(AT) : out of interval"
+
+
 def test_clean_log():
     assert extract.first_failure("Circuit: x\nUsing SPARSE 1.3 as Direct Linear Solver\n") is None
 
@@ -126,7 +150,7 @@ def test_not_a_raw_file(tmp_path):
 def test_step_deck_takes_cells_from_the_run():
     text = "\n".join(modelbench.inline(modelbench.STEP_BENCH))
     assert ".subckt kemscfilter " in text
-    assert "xdut  vin vout clk tm ibias vdd 0 kemscfilter" in text
+    assert "xdut  vin vout clk tm en ibias vdd 0 kemscfilter" in text
     assert "build/netlist" not in text.replace("* kemscfilter_", "")
     assert ".include" not in text.lower()
 

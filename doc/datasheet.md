@@ -28,19 +28,21 @@ The block diagram shows the four leaf cells and the nets between them.
 
     CLK --+                       PHI1 PHI1B PHI2 PHI2B
     TM  --+--> [clkgen] -----------+----------+
-                                   |          |
+    EN  --+                        |          |
     VIN ---------> [core: S1 + dummy --CTOP(C1)-- S2 + 2 dummies --X(C2)] --> [buffer] --> VOUT (10 pF)
                                                                                  ^
     IBIAS (5 uA drawn) --> [bias] --------------- VBP ---------------------------+
+
+EN reaches the clock generator, the bias and the buffer.
 
 The leaves are listed below.
 
 | Cell | Contents |
 |------|----------|
-| kemscfilter_clkgen | input inverter, cross-coupled NOR2 pair with long-L delay inverters, TM gating, phase drivers and lagging complements |
+| kemscfilter_clkgen | clock gate, cross-coupled NOR2 pair with long-L delay inverters, hold gating for TM and power-down, RC wake delay, phase drivers and lagging complements |
 | kemscfilter_core | S1 and S2 of two 0.42 um nfet_01v8 fingers each, three 0.42 um dummies, C1 = 2 and C2 = 30 cap_mim_m3_1 units of 10 x 10 um in a 6 x 10 array with a dummy ring |
-| kemscfilter_buffer | pfet_01v8_lvt input pair (W L = 30 um2 per side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of five MIM units with a res_high_po_0p35 nulling resistor |
-| kemscfilter_bias | pfet_01v8_lvt diode at IBIAS and an RC filter on VBP |
+| kemscfilter_buffer | pfet_01v8_lvt input pair (W L = 30 um2 per side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of five MIM units with a res_high_po_0p35 nulling resistor, power-down pull-downs on STAGE1 and OUT |
+| kemscfilter_bias | pfet_01v8_lvt diode at IBIAS, an RC filter on VBP, and the power-down pass switch, IBIAS clamp and VBP pull-up |
 
 ## 2 Pins
 
@@ -52,6 +54,7 @@ The top cell kemscfilter has the following pins.
 | VOUT | output | 0.2 to 0.6 V | filtered output, drives 10 pF |
 | CLK | input | 0 / VDD, 0.25 to 2 MHz, 50 % duty | sampling clock; f-3dB is proportional to it |
 | TM | input | 0 / VDD | test mode: 1 holds PHI1 and PHI2 closed at either CLK level, so VOUT - VIN is the buffer offset alone |
+| EN | input | 0 / VDD | enable: 0 powers the filter down whatever TM says (section 6), 1 runs it |
 | IBIAS | input | about VDD - 0.7 V | bias current input: 5 uA is drawn out of this pin to VSS |
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | 0 V | substrate and MIM bottom plates |
@@ -89,7 +92,7 @@ runs/signoff_runs.txt (`make signoff_runs`). Every configuration ends
 SIGNOFF PASS. "Leaves extracted" means that every leaf cell (core,
 buffer, bias, clock generator) is simulated from its extracted layout and
 the routes between them from the estimates of the hand-written top, which
-cover every drawn route (section 8). "Top extracted" means the whole drawn
+cover every drawn route (section 9). "Top extracted" means the whole drawn
 top cell, extracted flat.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
@@ -113,7 +116,7 @@ top cell, extracted flat.
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so
 the buffer's noise comes from .noise and the sampled noise from kT/C with
-the simulated capacitances (section 6). The thd row is a stretch row and
+the simulated capacitances (section 7). The thd row is a stretch row and
 gates nothing.
 
 ## 5 Test mode
@@ -125,7 +128,42 @@ only by the injection residue with the filter's time constant of 16 cycles.
 Test-mode offset and clocked offset differ by at most 0.11 mV (row
 tm_offset, ff), so a tester can read the offset without a clock.
 
-## 6 Behavioural model
+## 6 Power-down
+
+EN low powers the filter down whatever TM says. The clock generator gates
+CLK at its input and holds PHI1 and PHI2 closed, so X tracks VIN through S1
+and S2 as in test mode. The bias cell opens the path from the IBIAS pin to
+its diode and filter resistor, clamps the pin to VSS and pulls VBP to VDD,
+so the outside sink's 5 uA returns through VSS and every current source of
+the buffer is off. The buffer pulls its first stage and VOUT to VSS, so
+VOUT reads low and never floats. CLK and TM may keep toggling.
+
+When EN rises the bias returns through its RC filter in about 80 ns and the
+buffer starts up while both phases are still held closed, so VIN absorbs
+the kick that the starting buffer gives X. After a wake delay set by an RC
+in the clock generator, and then the next CLK rise, both phases open
+together as when TM falls.
+
+The power-down figures below are rows of the project's own, measured with
+every leaf extracted (signoff/kemscfilter.toml).
+
+| Row | Limit | tt | ss | ff | Netlist |
+|-----|-------|----|----|----|---------|
+| idd_pd, VDD current with EN low, CLK running, 5 uA sink connected | at most 1 uA (tt, ss), 3 uA (ff) | IDD_TT | IDD_SS | IDD_FF | leaves extracted |
+| vout_pd, VOUT with EN low | within 10 mV | VOUT_TT | VOUT_SS | VOUT_FF | leaves extracted |
+| wake_us, EN rising to VOUT within 1 mV of its value 100 cycles later | at most 10 us | WAKE_TT | WAKE_SS | WAKE_FF | leaves extracted |
+
+The wake delay of the clock generator alone is WAKE_DELAY. Item by item,
+the power-down current at ff, 125 C on the schematic is 0.54 uA of off
+current in the buffer's current sources, 0.14 uA in the bias's pass switch
+and 0.77 uA in the clock generator, 1.45 uA in all (power_down_current.rst).
+
+With CLK stopped the filter holds, but junction leakage moves X. VOUT then
+drifts by CLKSTOP. The clock must therefore keep running at 0.25 MHz or
+more while the filter is enabled, and EN low is the way to park it:
+power-down tracks VIN, so the filter wakes with X already at the input.
+
+## 7 Behavioural model
 
 `kemscfilter/model.py` is the difference equation of the pole,
 
@@ -148,7 +186,7 @@ band. At 125 C and every corner the estimate is 35.9 to 64.3 uV rms, against the
 both seen to make noise in .noise (rz_noise_uvrms and rb_noise_uvrms in the
 noise bench).
 
-## 7 Curves
+## 8 Curves
 
 The curves below are made by `make curves` (runs/curves.txt) at the typical
 corner with every leaf extracted. Their generators are kemscfilter/plot.py
@@ -170,7 +208,7 @@ equation:
 
 ![f-3dB against the clock](tuning.png)
 
-## 8 Layout
+## 9 Layout
 
 Every cell is drawn by a Magic Tcl script in `layout/` from the kit's device
 generators and checked by DRC and LVS in its own configuration. The areas
@@ -221,7 +259,22 @@ filter at the ss, 1.62 V, 125 C crossing stays under the 12 ns of the plan
 -40 C crossing, is 3.19 ns on the clock generator's schematic and 3.85 ns
 in the whole filter (layout_clkgen_dead_time.rst).
 
-## 9 Open items
+## 10 Views
+
+`make views` writes the integrator's set into `build/views/`. None of it is
+committed, and each file is made from the sources by the build.
+
+| File | Contents | Made by |
+|------|----------|---------|
+| kemscfilter.gds | the drawn top cell with every leaf | layout/kemscfilter.tcl in Magic |
+| kemscfilter.lef | abstract: each port a pin on its own metal, every other shape an obstruction | layout/kemscfilter_lef.tcl, Magic's `lef write -hide` |
+| kemscfilter.extracted.spice | the top extracted flat, capacitance only, with the schematic's port order | `signoff extract` |
+| kemscfilter.schematic.spice | the hand-written top without its estimated wire loads, with the leaf netlists | the Makefile, from spice/kemscfilter.spice and xschem |
+
+The LEF is judged by the lef check of signoff/kemscfilter_top.toml (size,
+pins on their own nets, all metal covered).
+
+## 11 Open items
 
 The plan's budgets below are missed while the rows that they protect are
 met. Each is listed in `signoff/pending` with its figure, and its cause and
