@@ -23,7 +23,10 @@ vclk_a  clk_a   0      pulse(0 {vdd} 2u 2n 2n 2u 1)
 vclk_b  clk_src clk_a  pulse(0 {vdd} {tstart+period/2} 2n 2n {period/2-2n} {period})
 rclk    clk_src clk    100
 
-xdut clk tm phi1 phi1b phi2 phi2b vdd vss kemscfilter_clkgen
+* enabled throughout
+ren     vdd     en     100
+
+xdut clk tm en phi1 phi1b phi2 phi2b vdd vss kemscfilter_clkgen
 
 * ----------------------------------------------------------------------------
 * Load: switch row of the core and the top's phase routes
