@@ -11,6 +11,12 @@
 # two lines share an x. The 0.15 um devices are turned so that their source
 # and drain face the rails and the channel, with the gate contact beside
 # them. The long delay devices lie flat.
+#
+# The wake RC stands west of the row on the same rails: the resistor
+# segments in one array, then the gate-oxide capacitor with its gate
+# contact on top. Both ends of the resistor chain rise from bottom pads to
+# their tracks, and the capacitor's gate comes down to its own. Those
+# tracks run west over the block.
 
 set vss_y      {0.0 0.5}
 set vdd_y      {0.8 1.3}
@@ -26,6 +32,13 @@ set top_edge   [expr {$track_y0 + ($tracks - 1) * $track_pitch + 0.5}]
 set margin     0.4
 set gap        0.4
 set stack_step 1.8
+
+# wake RC: bottom of the block, resistor pitch and segment count, the gaps
+# around the capacitor
+set rc_y       1.8
+set rc_pitch   0.83
+set rc_count   32
+set rc_gap     1.5
 
 # bottom of the gate contact strip of the flat devices, above the row
 set gate_contact_y {nl 0.37 nw 0.51 pl 0.415}
@@ -47,8 +60,27 @@ set kinds {
 
 # device  kind  gate        drain (up)    source (down)
 set devices {
-    XMPIN   pn  CLK         CLKB          VDD
-    XMNIN   nn  CLK         CLKB          VSS
+    XMPENB  pn  EN          ENB           VDD
+    XMNENB  nn  EN          ENB           VSS
+    XMPRST  pn  EN          WAKE          VDD
+    XMPWKE  pn  ENB         -             VDD
+    XMPWKW  pm  WAKE        READY         -
+    XMNWKW  nn  WAKE        READY         VSS
+    XMNWKE  nn  ENB         READY         VSS
+    XMPWT   pn  READY       WAITING       VDD
+    XMNWT   nn  READY       WAITING       VSS
+    XMPRNT  pn  TM          -             VDD
+    XMPRNW  pm  WAITING     RUN           -
+    XMNRNT  nn  TM          RUN           VSS
+    XMNRNW  nn  WAITING     RUN           VSS
+    XMPHD   pn  RUN         HOLD          VDD
+    XMNHD   nn  RUN         HOLD          VSS
+    XMPCGE  pn  ENB         -             VDD
+    XMPCGC  pm  CLK         CLKB          -
+    XMNCGC  nn  CLK         CLKB          VSS
+    XMNCGE  nn  ENB         CLKB          VSS
+    XMPIN   pn  CLKB        CLKI          VDD
+    XMNIN   nn  CLKB        CLKI          VSS
     XMN1NC  nn  CLKB        NOR1          VSS
     XMN1NF  nn  PHI2        NOR1          VSS
     XMP1NC  pn  CLKB        -             VDD
@@ -57,28 +89,28 @@ set devices {
     XMN1D1  nw  NOR1        DELAY1_MID    VSS
     XMN1D2  nl  DELAY1_MID  DELAY1        VSS
     XMP1D2  pl  DELAY1_MID  DELAY1        VDD
-    XMP1GT  pn  TM          -             VDD
+    XMP1GT  pn  HOLD        -             VDD
     XMP1GD  pm  DELAY1      DRIVE1        -
     XMP1DR  pn  DRIVE1      PHI1          VDD
     XMN1GD  nn  DELAY1      DRIVE1        VSS
-    XMN1GT  nn  TM          DRIVE1        VSS
+    XMN1GT  nn  HOLD        DRIVE1        VSS
     XMN1DR  nn  DRIVE1      PHI1          VSS
     XMN1CP  nn  PHI1        PHI1B         VSS
     XMP1CP  pn  PHI1        PHI1B         VDD
-    XMP2NC  pn  CLK         -             VDD
+    XMP2NC  pn  CLKI        -             VDD
     XMP2NF  pm  PHI1        NOR2          -
     XMP2D1  pl  NOR2        DELAY2_MID    VDD
-    XMN2NC  nn  CLK         NOR2          VSS
+    XMN2NC  nn  CLKI        NOR2          VSS
     XMN2NF  nn  PHI1        NOR2          VSS
     XMN2D1  nw  NOR2        DELAY2_MID    VSS
     XMN2D2  nl  DELAY2_MID  DELAY2        VSS
     XMP2D2  pl  DELAY2_MID  DELAY2        VDD
-    XMP2GT  pn  TM          -             VDD
+    XMP2GT  pn  HOLD        -             VDD
     XMP2GD  pm  DELAY2      DRIVE2        -
     XMP2DR  pn  DRIVE2      PHI2          VDD
     XMP2CP  pn  PHI2        PHI2B         VDD
     XMN2GD  nn  DELAY2      DRIVE2        VSS
-    XMN2GT  nn  TM          DRIVE2        VSS
+    XMN2GT  nn  HOLD        DRIVE2        VSS
     XMN2DR  nn  DRIVE2      PHI2          VSS
     XMN2CP  nn  PHI2        PHI2B         VSS
 }
@@ -86,27 +118,35 @@ set devices {
 # Nets that follow each other along the row take turns on tracks 0 and 1.
 # net  track
 set track {
+    EN          0
+    READY       0
+    RUN         0
     CLKB        0
     DELAY1_MID  0
     DRIVE1      0
     NOR2        0
     DELAY2      0
+    WAKE        1
+    WAITING     1
+    CLK         1
     NOR1        1
     DELAY1      1
     PHI1B       1
     DELAY2_MID  1
     DRIVE2      1
+    ENB         2
     PHI1        2
     PHI2B       2
     TM          3
-    CLK         4
+    HOLD        3
+    CLKI        4
     PHI2        5
 }
 
 # Each output pin continues one drain line to the top edge, each input pin
 # one gate line to the bottom edge.
 set top_pins    {PHI1 XMN1DR PHI1B XMP1CP PHI2 XMN2DR PHI2B XMN2CP}
-set bottom_pins {CLK XMPIN TM XMN1GT}
+set bottom_pins {CLK XMNCGC TM XMNRNT EN XMNENB}
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -173,9 +213,32 @@ set cell(nfet_w) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
                       w 0.7 l 5 nf 1 m 1 guard 0 topc 1 botc 0]
 set cell(pfet_l) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
                       w 0.42 l 1.7 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(wake_r) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+                      w 0.35 l 20 nx $rc_count guard 0]
+set cell(wake_c) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+                      w 22 l 20 nf 1 m 1 guard 0 topc 1 botc 0]
 
 cellname create kemscfilter_clkgen
 load kemscfilter_clkgen
+
+# ----------------------------------------------------------------------------
+# Wake RC
+# ----------------------------------------------------------------------------
+# Generator cells are centred on their origin: the resistor array is
+# 24.16 um tall with 2.1 um contact pads at each end of a segment, the
+# capacitor 20.58 x 22.57 um with its source and drain columns 10.145 um
+# either side of the centre.
+
+set rc_width  [expr {($rc_count - 1) * $rc_pitch + 0.35}]
+set r_x       [expr {$margin + $rc_width / 2}]
+set r_y       [expr {$rc_y + 12.08}]
+place $cell(wake_r) XRW $r_x $r_y
+
+set c_x       [expr {$margin + $rc_width + $rc_gap + 10.29}]
+set c_y       [expr {$rc_y + 11.285}]
+place $cell(wake_c) XMCW $c_x $c_y
+
+set row_start [expr {$c_x + 10.29 + $rc_gap}]
 
 # ----------------------------------------------------------------------------
 # Device row
@@ -189,7 +252,7 @@ foreach {name kind gate drain source} $devices {
     set is_p [string match p* $kind]
 
     if {$x eq ""} {
-        set x [expr {$margin - $left}]
+        set x [expr {$row_start - $left}]
     } elseif {$kind eq "pm"} {
         set x [expr {$x + $stack_step}]
     } else {
@@ -317,6 +380,61 @@ foreach {name kind gate drain source} $devices {
 }
 
 # ----------------------------------------------------------------------------
+# Wake RC wiring
+# ----------------------------------------------------------------------------
+# The segments are joined in turns at the top and the bottom, so both ends
+# of the chain (ENB on the first, WAKE on the last) are bottom pads.
+
+proc segment_x {i} {
+    expr {$::r_x + ($i - ($::rc_count - 1) / 2.0) * $::rc_pitch}
+}
+
+set pad_low  [expr {$r_y - 12.05}]
+set pad_high [expr {$r_y + 12.05}]
+for {set i 0} {$i < $rc_count - 1} {incr i} {
+    set x1 [expr {[segment_x $i] - 0.125}]
+    set x2 [expr {[segment_x [expr {$i + 1}]] + 0.125}]
+    if {$i % 2 == 0} {
+        rect m1 $x1 [expr {$pad_high - 0.5}] $x2 $pad_high
+    } else {
+        rect m1 $x1 $pad_low $x2 [expr {$pad_low + 0.5}]
+    }
+}
+
+foreach {net i} [list ENB 0 WAKE [expr {$rc_count - 1}]] {
+    set x [segment_x $i]
+    set y [track_y $net]
+    line $x $pad_low [expr {$y + 0.16}]
+    via $x $y
+    reach $net $x
+}
+
+# capacitor gate down to WAKE, source and drain columns down to VSS
+set y [track_y WAKE]
+line $c_x [expr {$y - 0.16}] [expr {$c_y + 11.235}]
+via $c_x $y
+reach WAKE $c_x
+
+# A tap strip beside each column keeps the capacitor's diffusion within
+# 15 um of a substrate tap (LU.2), which the rail's strip alone does not.
+set tap_low  [expr {$c_y - 11.155}]
+set tap_high [expr {$c_y + 10.845}]
+foreach side {-1 1} {
+    set x [expr {$c_x + $side * 10.145}]
+    line $x [expr {$ptap_y - 0.16}] [expr {$c_y - 10.855}]
+    via $x $ptap_y
+    tap $x $ptap_y
+
+    set xt [expr {$c_x + $side * 10.675}]
+    foreach layer {psubdiff li} {
+        rect $layer [expr {$xt - 0.085}] $tap_low [expr {$xt + 0.085}] $tap_high
+    }
+    rect psubdiffcont [expr {$xt - 0.085}] [expr {$tap_low + 0.2}] [expr {$xt + 0.085}] [expr {$tap_high - 0.2}]
+    rect mcon [expr {$xt - 0.085}] [expr {$tap_low + 0.2}] [expr {$xt + 0.085}] [expr {$tap_high - 0.2}]
+    rect m1 [expr {$c_x + $side * 10.03}] $tap_low [expr {$xt + $side * 0.115}] $tap_high
+}
+
+# ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
 
@@ -355,7 +473,7 @@ pin VSS m2 0.0 [lindex $vss_y 0] 0.5 [lindex $vss_y 1] [incr index]
 # Output
 # ----------------------------------------------------------------------------
 
-puts "kemscfilter_clkgen [format %.2f $right_edge] x [format %.2f $top_edge] um"
+puts "kemscfilter_clkgen [format %.2f $right_edge] x [format %.2f [expr {max($top_edge, $rc_y + 24.16)}]] um"
 select top cell
 writeall force {*}[lmap generator [array names cell] {set cell($generator)}] kemscfilter_clkgen
 gds write kemscfilter_clkgen
