@@ -138,19 +138,29 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts clkgen_pd
+.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts clkgen_pd en_edges
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
 	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
 	done)
 
-# the clock generator's current in power-down and its wake delay, on its
-# schematic, at the corners and the crossings
-clkgen_pd: netlist
+# the clock generator's current in power-down and its wake delay at the
+# corners and the crossings, on its schematic and extracted
+CLKGEN_CROSSINGS := ss_hot$(,)ff_low_hot$(,)ff_cold$(,)ss_passive_low$(,)ff_passive_high
+clkgen_pd: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter_clkgen.toml clkgen_pd --corner tt$(,)ss$(,)ff --schematic --out build/runs/clkgen_pd -j 2); \
-	  $(call simulate,benches/crossings.toml clkgen_pd --corner ss_hot$(,)ff_low_hot$(,)ff_cold$(,)ss_passive_low$(,)ff_passive_high --schematic --out build/runs/clkgen_pd.crossings -j 2))
+	  $(call simulate,benches/crossings.toml clkgen_pd --corner $(CLKGEN_CROSSINGS) --schematic --out build/runs/clkgen_pd.crossings -j 2); \
+	  $(call simulate,signoff/kemscfilter_clkgen.toml clkgen_pd --corner tt$(,)ss$(,)ff --out build/runs/clkgen_pd.extracted -j 2); \
+	  $(call simulate,benches/crossings.toml clkgen_pd --corner $(CLKGEN_CROSSINGS) --out build/runs/clkgen_pd.extracted.crossings -j 2))
+
+# EN falling and rising at eight points of one clock period, with TM low
+# and high, at ff, 1.98 V and -40 C on the extracted clock generator
+EN_EDGES := 0$(,)0.125$(,)0.25$(,)0.375$(,)0.5$(,)0.625$(,)0.75$(,)0.875
+en_edges: netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter_clkgen.toml en_edge --corner ff --at temp=-40 --at edge=$(EN_EDGES) --at tm=0$(,)1 --out build/runs/en_edges -j 2))
 
 # every configuration whole, with each item and the time of each run
 signoff_runs: netlist layout

@@ -29,7 +29,7 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 
 | Cell | Ports | Contents |
 |------|-------|----------|
-| kemscfilter_clkgen | CLK TM PHI1 PHI1B PHI2 PHI2B VDD VSS | input inverter, cross-coupled NOR2 pair with long-L delay inverters, TM gating, phase drivers and complement inverters |
+| kemscfilter_clkgen | CLK TM EN PHI1 PHI1B PHI2 PHI2B VDD VSS | clock gate on EN, cross-coupled NOR2 pair with long-L delay inverters, hold gating from TM and EN, phase drivers and complement inverters, RC wake delay |
 | kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
 | kemscfilter_buffer | INP INN OUT VBP VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor |
 | kemscfilter_bias | IBIAS VBP VDD VSS | PMOS diode and an RC filter on VBP |
@@ -120,7 +120,7 @@ The configurations in `signoff/` are:
 | kemscfilter.toml | models | every row of the specification on the whole filter, leaves extracted, top routes estimated; the model rows; three planted faults |
 | kemscfilter_core.toml | analog | the drawn core: DRC, LVS, extraction, row core_f3db and the layout fault |
 | kemscfilter_buffer.toml | analog | the drawn buffer and bias: DRC, LVS, extraction, row buffer_phase_margin |
-| kemscfilter_clkgen.toml | analog | the drawn clock generator: DRC, LVS, extraction, row clkgen_gap with the switch row's gates as its load |
+| kemscfilter_clkgen.toml | analog | the drawn clock generator: DRC, LVS, extraction, row clkgen_gap with the switch row's gates as its load, and the project's row clkgen_gap_cold at ff and -40 C |
 | kemscfilter_top.toml | analog | the whole filter drawn and extracted flat: DRC, LVS, row top_f3db |
 
 ### Runs outside CI
@@ -145,6 +145,8 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | bufcap | runs/bufcap.txt | the buffer's input capacitance on the schematic |
 | faults | runs/faults.txt | the planted faults, recorded when only the core was drawn |
 | ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
+| clkgen_pd | runs/clkgen_pd.txt | the clock generator's VDD current with EN = 0 and its wake delay at the corners and crossings, schematic and extracted |
+| en_edges | runs/en_edges.txt | EN falling and rising at eight points of a clock period, TM low and high, ff 1.98 V -40 C, extracted clock generator |
 
 ## 5 Benches
 
@@ -162,6 +164,8 @@ loads VOUT with 10 pF.
 | supply | idd_ua | supply |
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
+| clkgen_pd | idd_pd_ua with EN = 0 and CLK running, wake_us, hold and power-down levels | none (design run) |
+| en_edge | hold_ns, wake_us, gap and overlap of each of the first four cycles after the release, pulse_ns (from `kemscfilter.edges`) | none (design run) |
 | core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the buffer's input capacitance | core_f3db |
 | corecap | C1, everything on CTOP besides C1 (cc_ff), C(X) (cx_ff), alpha of the core | none (design run) |
 | bufcap | the buffer's input capacitance: charge per volt at INP half a period after a 10 mV step, closed loop into 10 pF | none (design run) |
@@ -192,7 +196,7 @@ pictures`).
 | kemscfilter_core | 149.9 x 78.9 | 6 x 10 MIM units with the C1 pair on the diagonal at the centre and a dummy ring; the switch row as one shared-diffusion chain under the array's long edge, CTOP straight down the column gap that the C1 pair faces |
 | kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top |
 | kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row; abuts the buffer's west edge |
-| kemscfilter_clkgen | 79.0 x 6.5 | one row of 34 devices on met2 rails with a met2 channel above |
+| kemscfilter_clkgen | 160.2 x 26.0 | one row of 53 devices on met2 rails with a met2 channel above, and the wake RC (32 resistor segments and a 22 x 20 um gate capacitor) west of the row |
 | kemscfilter | 182.9 x 154.5 | clock generator under the core with a routing channel, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side |
 
 ![drawn top cell](doc/kemscfilter.png)
