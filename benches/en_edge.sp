@@ -55,7 +55,7 @@ cw_phi2   phi2    vss    15f
 cw_phi2b  phi2b   vss    15f
 
 .save v(en) v(phi1) v(phi2)
-.tran 0.1n {tstop} 0 1n
+.tran 0.1n {tstop} 0 0.1n
 
 .control
 run

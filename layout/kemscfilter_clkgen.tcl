@@ -27,7 +27,7 @@ set well_low   0.72
 set well_high  [expr {$row_y + 0.75}]
 set track_y0   3.25
 set track_pitch 0.55
-set tracks     6
+set tracks     7
 set top_edge   [expr {$track_y0 + ($tracks - 1) * $track_pitch + 0.5}]
 set margin     0.4
 set gap        0.4
@@ -37,7 +37,7 @@ set stack_step 1.8
 # around the capacitor
 set rc_y       1.8
 set rc_pitch   0.83
-set rc_count   32
+set rc_count   26
 set rc_gap     1.5
 
 # bottom of the gate contact strip of the flat devices, above the row
@@ -69,10 +69,34 @@ set devices {
     XMNWKE  nn  ENB         READY         VSS
     XMPWT   pn  READY       WAITING       VDD
     XMNWT   nn  READY       WAITING       VSS
+    XMPARC  pn  CLKI        -             VDD
+    XMPARW  pm  WAITING     ARM           -
+    XMNARC  nn  CLKI        ARM           VSS
+    XMNARW  nn  WAITING     ARM           VSS
+    XMPABS  pn  ARM         -             VDD
+    XMPABQ  pm  ARMED       ARMED_B       -
+    XMNABS  nn  ARM         ARMED_B       VSS
+    XMNABQ  nn  ARMED       ARMED_B       VSS
+    XMPADW  pn  WAITING     -             VDD
+    XMPADB  pm  ARMED_B     ARMED         -
+    XMNADW  nn  WAITING     ARMED         VSS
+    XMNADB  nn  ARMED_B     ARMED         VSS
+    XMPRLC  pn  CLKB        -             VDD
+    XMPRLA  pm  ARMED_B     RELEASE       -
+    XMNRLC  nn  CLKB        RELEASE       VSS
+    XMNRLA  nn  ARMED_B     RELEASE       VSS
+    XMPASR  pn  RELEASE     -             VDD
+    XMPASA  pm  AWAKE       ASLEEP        -
+    XMNASR  nn  RELEASE     ASLEEP        VSS
+    XMNASA  nn  AWAKE       ASLEEP        VSS
+    XMPAWW  pn  WAITING     -             VDD
+    XMPAWS  pm  ASLEEP      AWAKE         -
+    XMNAWW  nn  WAITING     AWAKE         VSS
+    XMNAWS  nn  ASLEEP      AWAKE         VSS
     XMPRNT  pn  TM          -             VDD
-    XMPRNW  pm  WAITING     RUN           -
+    XMPRNA  pm  ASLEEP      RUN           -
     XMNRNT  nn  TM          RUN           VSS
-    XMNRNW  nn  WAITING     RUN           VSS
+    XMNRNA  nn  ASLEEP      RUN           VSS
     XMPHD   pn  RUN         HOLD          VDD
     XMNHD   nn  RUN         HOLD          VSS
     XMPCGE  pn  ENB         -             VDD
@@ -120,7 +144,7 @@ set devices {
 set track {
     EN          0
     READY       0
-    RUN         0
+    ARM         0
     CLKB        0
     DELAY1_MID  0
     DRIVE1      0
@@ -128,6 +152,7 @@ set track {
     DELAY2      0
     WAKE        1
     WAITING     1
+    RUN         1
     CLK         1
     NOR1        1
     DELAY1      1
@@ -137,10 +162,15 @@ set track {
     ENB         2
     PHI1        2
     PHI2B       2
+    ARMED       3
+    RELEASE     3
     TM          3
     HOLD        3
     CLKI        4
+    ARMED_B     5
+    ASLEEP      5
     PHI2        5
+    AWAKE       6
 }
 
 # Each output pin continues one drain line to the top edge, each input pin

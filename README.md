@@ -29,7 +29,7 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 
 | Cell | Ports | Contents |
 |------|-------|----------|
-| kemscfilter_clkgen | CLK TM EN PHI1 PHI1B PHI2 PHI2B VDD VSS | clock gate on EN, cross-coupled NOR2 pair with long-L delay inverters, hold gating from TM and EN, phase drivers and complement inverters, RC wake delay |
+| kemscfilter_clkgen | CLK TM EN PHI1 PHI1B PHI2 PHI2B VDD VSS | clock gate on EN, cross-coupled NOR2 pair with long-L delay inverters, hold gating from TM and EN, phase drivers and complement inverters, RC wake delay with a release latched on a CLK rise |
 | kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
 | kemscfilter_buffer | INP INN OUT VBP VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor |
 | kemscfilter_bias | IBIAS VBP VDD VSS | PMOS diode and an RC filter on VBP |
@@ -196,7 +196,7 @@ pictures`).
 | kemscfilter_core | 149.9 x 78.9 | 6 x 10 MIM units with the C1 pair on the diagonal at the centre and a dummy ring; the switch row as one shared-diffusion chain under the array's long edge, CTOP straight down the column gap that the C1 pair faces |
 | kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top |
 | kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row; abuts the buffer's west edge |
-| kemscfilter_clkgen | 160.2 x 26.0 | one row of 53 devices on met2 rails with a met2 channel above, and the wake RC (32 resistor segments and a 22 x 20 um gate capacitor) west of the row |
+| kemscfilter_clkgen | 194.0 x 26.0 | one row of 77 devices on met2 rails with a seven-track met2 channel above, and the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) west of the row |
 | kemscfilter | 182.9 x 154.5 | clock generator under the core with a routing channel, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side |
 
 ![drawn top cell](doc/kemscfilter.png)
