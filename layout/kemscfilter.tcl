@@ -8,27 +8,34 @@
 # Lengths in um, origin at the lower left corner. The clock generator sits
 # under the core with a routing channel between them, the buffer sits on
 # the core so that X runs straight up into INP, and the bias abuts the
-# buffer's west edge, which joins VBP and the rails by abutment. The supply
-# trunks run up the west side, VDD on met3 and VSS on met2.
+# buffer's west edge, which joins VBP, EN and the rails by abutment. The
+# supply trunks run up the west side, VDD on met3 and VSS on met2, and EN
+# rises between them and the clock generator.
+#
+# The core stands clear of the wake RC at the clock generator's west end,
+# 26.2 um tall, so the channel is wider than its tracks need. VIN's track
+# stays just under the core to keep its route as short as before.
 
 set core_x     31.0
-set core_y     16.0
+set core_y     30.0
 set core_gap   3.0
+set clkgen_x   9.0
 set clkgen_y   2.0
 set vdd_x      1.5
 set vss_x      4.0
+set en_x       6.5
 set trunk_w    2.0
 set margin     2.0
 
 # channel track of each net under the core
-set tracks {
-    VSS   9.5
-    VIN   10.3
-    PHI1  11.1
-    PHI1B 11.9
-    PHI2  12.7
-    PHI2B 13.5
-}
+set tracks [list \
+    VSS   9.5 \
+    PHI1  11.1 \
+    PHI1B 11.9 \
+    PHI2  12.7 \
+    PHI2B 13.5 \
+    VIN   [expr {$core_y - 5.7}] \
+]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -139,14 +146,12 @@ place kemscfilter_buffer buffer $buffer_x $buffer_y
 set bias_width [lindex [dict get [ports kemscfilter_bias] VBP] 3]
 place kemscfilter_bias bias [expr {$buffer_x - $bias_width}] $buffer_y
 
-# Clock generator with PHI2B 2 um west of the core's PHI1, so that every
-# phase runs east in the channel and no vertical meets another.
-set phi2b_x [expr {([lindex [dict get [ports kemscfilter_clkgen] PHI2B] 1] \
-                  + [lindex [dict get [ports kemscfilter_clkgen] PHI2B] 3]) / 2.0}]
-place kemscfilter_clkgen clkgen [expr {[centre_x core PHI1] - 2.0 - $phi2b_x}] $clkgen_y
+# Clock generator with its phases east of the core's, so every phase runs
+# west in the channel. Phases keep the same order at both ends.
+place kemscfilter_clkgen clkgen $clkgen_x $clkgen_y
 set clkgen_top [lindex [at clkgen PHI1] 3]
 
-set right [expr {max([lindex $extent(core) 2], [lindex $extent(buffer) 2] + 2.0) + $margin}]
+set right [expr {max([lindex $extent(core) 2], [lindex $extent(clkgen) 2], [lindex $extent(buffer) 2] + 2.0) + $margin}]
 
 # ----------------------------------------------------------------------------
 # X, shielded
@@ -246,6 +251,34 @@ rect m2 $x1 $y1 [expr {$bar_x + 0.2}] $y2
 stack $bar_x $inn_y 2 3
 
 # ----------------------------------------------------------------------------
+# EN
+# ----------------------------------------------------------------------------
+# From the clock generator's EN west under the cell on met2, up the riser
+# between the trunks and the clock generator (met1 under the generator's
+# VDD strap, met3 above it), east on met4 in the gap under the bias, and up
+# the bias's east column to its EN line, which the buffer shares.
+
+lassign [at clkgen EN] x1 y1 x2 y2
+set en_clkgen_x [expr {($x1 + $x2) / 2.0}]
+set en_low      0.8
+set en_turn     4.2
+set en_gap      [expr {$core_top + $core_gap / 2.0}]
+stack $en_clkgen_x $en_low 1 2
+hwire m2 $en_low $en_x $en_clkgen_x 0.3
+stack $en_x $en_low 1 2
+vwire m1 $en_x $en_low $en_turn 0.26
+stack $en_x $en_turn 1 3
+vwire m3 $en_x $en_turn $en_gap
+stack $en_x $en_gap 3 4
+
+lassign [at bias EN] x1 y1 x2 y2
+set en_bias_x [expr {$x2 - 1.0}]
+set en_bias_y [expr {($y1 + $y2) / 2.0}]
+hwire m4 $en_gap $en_x [expr {$en_bias_x + 0.2}]
+vwire m4 $en_bias_x [expr {$en_gap - 0.2}] $en_bias_y
+stack $en_bias_x $en_bias_y 2 4
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -255,8 +288,8 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# CLK and TM down to the bottom edge
-foreach net {CLK TM} {
+# CLK, TM and EN down to the bottom edge
+foreach net {CLK TM EN} {
     lassign [at clkgen $net] x1 y1 x2 y2
     rect m1 $x1 0.0 $x2 $y2
 }
@@ -269,10 +302,12 @@ lassign [at clkgen CLK] x1 y1 x2 y2
 pin CLK   m1 $x1 0.0 $x2 0.3 3
 lassign [at clkgen TM] x1 y1 x2 y2
 pin TM    m1 $x1 0.0 $x2 0.3 4
+lassign [at clkgen EN] x1 y1 x2 y2
+pin EN    m1 $x1 0.0 $x2 0.3 5
 set y [centre_y bias IBIAS]
-pin IBIAS m4 0.0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}] 5
-pin VDD   m3 $vdd_edge 0.0 [expr {$vdd_edge + $trunk_w}] 0.5 6
-pin VSS   m2 $vss_edge 0.0 [expr {$vss_edge + $trunk_w}] 0.5 7
+pin IBIAS m4 0.0 [expr {$y - 0.2}] 0.5 [expr {$y + 0.2}] 6
+pin VDD   m3 $vdd_edge 0.0 [expr {$vdd_edge + $trunk_w}] 0.5 7
+pin VSS   m2 $vss_edge 0.0 [expr {$vss_edge + $trunk_w}] 0.5 8
 
 # ----------------------------------------------------------------------------
 # Output
