@@ -242,7 +242,8 @@ leakage: netlist layout
 # the filter at an IBIAS of 4 and 6 uA, every corner
 ibias: netlist layout
 	$(call record, \
-	  $(call simulate,signoff/kemscfilter.toml step testmode supply --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at fclk=1e6 --at vin=0.4 --samples 0 --out build/runs/ibias -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml step --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at fclk=1e6 --samples 0 --out build/runs/ibias.step -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml testmode supply --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at fclk=1e6 --at vin=0.4 --out build/runs/ibias -j $(JOBS)); \
 	  $(call simulate,signoff/kemscfilter.toml loop --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at vin=0.2$(,)0.6 --out build/runs/ibias.loop -j $(JOBS)))
 
 # VOUT's drift with CLK stopped low (PHI2 held) and high (PHI1 held)
