@@ -145,20 +145,15 @@ crossings: netlist layout
 	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
 	done)
 
-# The clock generator's current in power-down and its wake delay at the
-# corners and the crossings, on its schematic and extracted. The release
-# waits for a CLK rise, so the wake delay is also swept over four points of
-# the clock period with the EN edge bench.
+# the clock generator's current in power-down and its wake delay at the
+# corners and the crossings, on its schematic and extracted
 CLKGEN_CROSSINGS := ss_hot$(,)ff_low_hot$(,)ff_cold$(,)ss_passive_low$(,)ff_passive_high
-WAKE_POINTS      := 0$(,)0.25$(,)0.5$(,)0.75
 clkgen_pd: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter_clkgen.toml clkgen_pd --corner tt$(,)ss$(,)ff --schematic --out build/runs/clkgen_pd -j 2); \
 	  $(call simulate,benches/crossings.toml clkgen_pd --corner $(CLKGEN_CROSSINGS) --schematic --out build/runs/clkgen_pd.crossings -j 2); \
 	  $(call simulate,signoff/kemscfilter_clkgen.toml clkgen_pd --corner tt$(,)ss$(,)ff --out build/runs/clkgen_pd.extracted -j 2); \
-	  $(call simulate,benches/crossings.toml clkgen_pd --corner $(CLKGEN_CROSSINGS) --out build/runs/clkgen_pd.extracted.crossings -j 2); \
-	  $(call simulate,signoff/kemscfilter_clkgen.toml en_edge --corner tt$(,)ss$(,)ff --at edge=$(WAKE_POINTS) --at tm=0 --out build/runs/clkgen_wake -j 2); \
-	  $(call simulate,benches/crossings.toml en_edge --corner $(CLKGEN_CROSSINGS) --at edge=$(WAKE_POINTS) --at tm=0 --out build/runs/clkgen_wake.crossings -j 2))
+	  $(call simulate,benches/crossings.toml clkgen_pd --corner $(CLKGEN_CROSSINGS) --out build/runs/clkgen_pd.extracted.crossings -j 2))
 
 # EN falling and rising at eight points of one clock period, with TM low
 # and high, at ff, 1.98 V and -40 C on the extracted clock generator

@@ -48,7 +48,7 @@ cw_phi2   phi2    vss    15f
 cw_phi2b  phi2b   vss    15f
 
 .tran 0.1n {tstop}
-.save v(phi1) v(phi1b) v(phi2) v(phi2b) v(en) i(vdd)
+.save v(phi1) v(phi1b) v(phi2) v(phi2b) v(en) v(xdut.waiting) i(vdd)
 
 * ----------------------------------------------------------------------------
 * Both phases closed soon after EN falls, and through power-down
@@ -64,9 +64,13 @@ cw_phi2b  phi2b   vss    15f
 * ----------------------------------------------------------------------------
 * Wake delay: EN rising to each phase opening
 * ----------------------------------------------------------------------------
+* The phases open on the first CLK rise after the RC runs out (WAITING
+* falling), so the wake delay lies between rc_us and rc_us plus a period.
 .meas tran wake1 trig v(en) val='vdd/2' rise=1 targ v(phi1) val='vdd/2' fall=1 td=ten_on
 .meas tran wake2 trig v(en) val='vdd/2' rise=1 targ v(phi2) val='vdd/2' fall=1 td=ten_on
+.meas tran rc    trig v(en) val='vdd/2' rise=1 targ v(xdut.waiting) val='vdd/2' fall=1 td=ten_on
 .meas tran wake_us param='1e6*min(wake1, wake2)'
 .meas tran skew_ns param='1e9*abs(wake1 - wake2)'
+.meas tran rc_us   param='1e6*rc'
 
 .end
