@@ -30,6 +30,9 @@ schematic.
   bufcap runs, and its agree run is repeated in curves.
 - Every leaf extracted as in the final design (revision 53099f6):
   signoff_runs, curves, crossings, fault_model and routes.
+- The clock generator with EN alone, at the revision in its first line:
+  clkgen_pd (its command lines with `--schematic` run the schematic, the
+  others the extracted cell) and en_edges (extracted cell).
 
 signoff_runs.txt holds the verbose output of `signoff run` on every
 configuration, with the wall and CPU time of each, and is the source of the
