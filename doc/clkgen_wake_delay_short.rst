@@ -18,14 +18,23 @@ and 1.2 us below the maximum at the other.
 Fix
 ===
 
-RW has 32 segments (670 kohm) and MCW is 22 x 20 um. The RC grew by about
-26 %, which puts the spread in the middle of the window. The delay on the
-schematic is now 1.35 us at ss with the passives low and 2.21 us at ff with
-the passives high (runs/clkgen_pd.txt).
+RW went to 32 segments (670 kohm) and MCW to 22 x 20 um. The RC grew by
+about 26 %, which put the spread in the middle of the window, 1.35 us at
+ss with the passives low and 2.21 us at ff with the passives high on the
+schematic (runs/clkgen_pd.txt at revision 3c239f6).
 
 A square MCW of 21 x 21 um was tried first. ngspice stopped with "could not
 find a valid modelname" for it, because the kit's nfet_01v8 models end at
 L = 20.2 um. The extra area therefore went into the width.
+
+The release was later latched on a CLK rise
+(clkgen_wake_release_runt.rst), so the phases open on the first CLK rise
+after the RC runs out, up to one clock period later (1 us at 1 MHz). RW
+was cut to 26 segments (540 kohm) to leave room for that period. On the
+extracted cell the RC part, from EN rising to WAITING falling, is 1.11 us
+at ss with the passives low and 1.78 us at ff with the passives high, so
+the wake delay at 1 MHz lies between 1.11 and 2.79 us over the corners and
+crossings (runs/clkgen_pd.txt).
 
 The failure was shown by
 ``signoff sim benches/crossings.toml clkgen_pd --corner ss_passive_low --schematic``
