@@ -164,7 +164,7 @@ loads VOUT with 10 pF.
 | supply | idd_ua | supply |
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
-| clkgen_pd | idd_pd_ua with EN = 0 and CLK running, wake_us, hold and power-down levels | none (design run) |
+| clkgen_pd | idd_pd_ua with EN = 0 and CLK running, wake_us and its RC part rc_us, hold and power-down levels | none (design run) |
 | en_edge | hold_ns, wake_us, gap and overlap of each of the first four cycles after the release, pulse_ns (from `kemscfilter.edges`) | none (design run) |
 | core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the buffer's input capacitance | core_f3db |
 | corecap | C1, everything on CTOP besides C1 (cc_ff), C(X) (cx_ff), alpha of the core | none (design run) |
