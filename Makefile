@@ -59,13 +59,26 @@ main: deps netlist layout
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-# bash's time counts the CPU of every simulation that signoff waits for
+# The configurations run side by side, because the filter's own takes most
+# of the time and the drawn blocks' fill its idle cores. Each log is printed
+# whole when all have ended. bash's time counts the CPU of every simulation
+# that signoff waits for.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: netlist layout build/views/kemscfilter.lef
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { bash -c 'TIMEFORMAT="== $$0: %R s wall, %U s user CPU, %S s system CPU"; \
+	             time signoff run "$$0"' $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  bash -c 'TIMEFORMAT="== $$0: %R s wall, %U s user CPU, %S s system CPU"; \
-	           time signoff run "$$0"' $$config || exit 1; \
-	done
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
@@ -190,7 +203,8 @@ clkgen_pd: netlist layout
 EN_EDGES := 0$(,)0.125$(,)0.25$(,)0.375$(,)0.5$(,)0.625$(,)0.75$(,)0.875
 en_edges: netlist layout
 	$(call record, \
-	  $(call simulate,signoff/kemscfilter_clkgen.toml en_edge --corner ff --at temp=-40 --at edge=$(EN_EDGES) --at tm=0$(,)1 --out build/runs/en_edges -j 2))
+	  $(call simulate,signoff/kemscfilter_clkgen.toml en_edge --corner ff --at temp=-40 --at edge=$(EN_EDGES) --at tm=0$(,)1 --out build/runs/en_edges -j 2); \
+	  $(call simulate,benches/crossings.toml wake --corner ff_low_hot --out build/runs/en_edges.wake -j 1))
 
 # every configuration whole, with each item and the time of each run
 signoff_runs: netlist layout

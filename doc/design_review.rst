@@ -210,3 +210,107 @@ the core was drawn.
        against 9.98 fF), so none was raised. The rows of
        signoff/kemscfilter.toml are leaves extracted, top routes estimated;
        row top_f3db on the whole extracted top: +0.83 to +1.11 %.
+
+2 Findings on the built filter and on power-down
+================================================
+
+The built filter was reviewed with every row met on the drawn and extracted
+design (DR15 to DR21), and the plan for power-down and the integration views
+before it was drawn (DR22 and DR23). The figures below come from the runs
+named beside them. Rows idd_pd, idd_pd_ff, vout_pd, wake_us and
+clkgen_gap_cold are the project's own, in signoff/kemscfilter.toml and
+signoff/kemscfilter_clkgen.toml, and are not in the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR15
+     - low
+     - The mismatch runs draw the kit's MIM model, 0.047 % sigma per
+       10 x 10 um unit, about one sixth of the 0.28 % that the capacitance
+       budget assumes, so mc_f3db never sees the budgeted ratio spread.
+     - The datasheet (section 3) and mim_mismatch.rst name the simulated
+       model. A seeded run draws the 32 units at 0.28 % on the extracted
+       core's parasitics.
+     - ``make mim_ratio_spread`` (runs/mim_ratio_spread.txt, a script
+       reading the corecap bench of the extracted core): alpha sigma
+       0.20 %, f-3dB sigma 0.20 %, worst of 80 draws +1.65 % at ff,
+       3.35 % inside the window.
+   * - DR16
+     - low
+     - The smallest gap sits at ff, 1.98 V, -40 C, which the corners of
+       the clock generator's row do not reach.
+     - A row of the project's own on the clock generator at ff and -40 C,
+       at least 3 ns.
+     - Row clkgen_gap_cold, clock generator extracted: 4.18 ns (runs/signoff_runs.txt).
+   * - DR17
+     - low
+     - The comment beside the second stage gave it 16 times the load's
+       W/L for equal Vgs. It carries 8 times the load's current at 16
+       times its W/L, so it runs at half the load's current density.
+     - The comment and buffer_systematic_offset.rst give the current
+       densities. The first stage's gain of 50 to 65 divides the
+       STAGE1 - MIRROR shift of -11.4 to +3.3 mV that this leaves.
+     - ``make margin`` prints that shift (runs/margin.txt, schematic).
+       Row tm_offset, leaves extracted: at most +0.20 mV (ff).
+   * - DR18
+     - low
+     - With CLK stopped, junction leakage moves X: VOUT drifts by about
+       13 mV/ms at ff, 125 C.
+     - The datasheet (section 6) gives the drift, the minimum clock of
+       0.25 MHz and EN low as the way to park the filter.
+     - ``make clkstop`` (runs/clkstop.txt, leaves extracted): -0.72 mV/ms
+       at tt and -13.2 mV/ms at ff with PHI2 held (CLK low), -0.25 and
+       -4.59 mV/ms with PHI1 held (CLK high).
+   * - DR19
+     - low
+     - The loop and margin benches biased IBIAS with 4 Mohm beside the
+       5 uA sink, the fixture with 20 Mohm, so phase margin and headroom
+       were judged at 4 to 6 % more current.
+     - Every bench includes one IBIAS sink, benches/bias_sink.spice.
+     - Row phase_margin, leaves extracted: 80.1 deg at ff, VIN 0.6 V. ``make margin``
+       (runs/margin.txt, schematic): smallest Vds - Vdsat 77 mV (tail, ss,
+       -40 C, VIN 0.6 V).
+   * - DR20
+     - low
+     - Row atten reads the ideal sampled pole; what an ADC sees on VOUT was
+       not measured. The core bench loaded X with the typical buffer input
+       capacitance at every corner.
+     - The tone bench also prints the attenuation of the whole VOUT
+       waveform at 0.45 fs and of its image at 0.55 fs. The core bench
+       loads X with the closed buffer and bias at its own corner.
+     - Tone bench at tt, ss, ff (leaves extracted): VOUT 32.9 to 33.0 dB,
+       image 34.8 to 34.9 dB below DC, against atten_db 29.7 dB. Row
+       core_f3db: +0.88 to +1.09 %.
+   * - DR21
+     - low
+     - Only an IBIAS of exactly 5 uA was simulated.
+     - A run at 4 and 6 uA at every corner; the datasheet gives the range.
+     - ``make ibias`` (runs/ibias.txt, leaves extracted): f-3dB +0.77 to
+       +0.96 %, tm_diff at most 0.28 mV, phase margin at least 78.3 deg,
+       supply 48.1 and 70.6 uA at tt.
+   * - DR22
+     - high
+     - Cutting only the diode's path in power-down leaves RB joining the
+       pulled-up VBP to IBIAS, so the outside sink draws its 5 uA from VDD.
+       The clock generator, held but powered, adds its own leakage.
+     - IBIAS is separated from the diode and RB by a pass switch and
+       clamped to VSS, VBP is pulled to VDD, and the power-down current is
+       budgeted item by item (power_down_current.rst).
+     - Rows idd_pd (tt, ss) and idd_pd_ff, leaves extracted: 0.002 uA at tt, 0.0001 uA at ss, 1.62 uA at ff. Fault
+       fault_bias_pd_path (the pass switch's gate on VSS): 97 uA at tt and 20 uA at ss, caught.
+   * - DR23
+     - medium
+     - Releasing the phases as soon as EN rises lets the starting buffer
+       kick a floating X by 1 to 2 mV, which decays over about ten cycles.
+     - The phases stay closed for an RC wake delay after EN rises, and the
+       release waits for the next CLK rise, as TM's release does.
+     - Row wake_us, leaves extracted: 1.20 to 1.63 us. The same bench at the ff, 1.62 V, 125 C crossing is in runs/en_edges.txt. ``make en_edges``
+       (runs/en_edges.txt): EN at eight points of a clock period at ff,
+       1.98 V, -40 C: no overlap, smallest gap 4.17 ns, shortest phase pulse 496 ns, and with TM high the phases stay closed throughout.

@@ -62,6 +62,13 @@ The table gives the VDD current of each item in nA.
      - 0.07
      - 1 451
 
+The clock generator's figures above are from its first cut with EN
+(revision 72c8e47). The release latched on a CLK rise, added afterwards to
+remove a runt phase, brought 44 more devices, and its power-down current at
+ff, 125 C rose to 0.94 uA, on the schematic and extracted alike
+(runs/clkgen_pd.txt). The whole filter with every leaf extracted reads
+1.62 uA at ff (row idd_pd_ff, runs/signoff_runs.txt).
+
 The core draws nothing from VDD. Its switch gates are driven by the clock
 generator, whose current includes them, and its junctions sit between
 VIN, X and VSS. The whole filter's figure equals the sum of the items, so

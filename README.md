@@ -10,16 +10,20 @@ cutoff is
     f-3dB = (fclk / 2 pi) acos(1 - 1/(2 alpha (1 + alpha)))
 
 which is 10 275 Hz at a 1 MHz clock. The cutoff depends only on the clock
-and the drawn capacitor ratio, and the design has no trim.
+and the drawn capacitor ratio, and the design has no trim. EN low powers the
+filter down to leakage, with VOUT held low and X tracking VIN, and `make
+views` writes the integrator's GDS, LEF and netlists.
 
 ## 1 Block diagram
 
     CLK --+                       PHI1 PHI1B PHI2 PHI2B
     TM  --+--> [clkgen] -----------+----------+
-                                   |          |
+    EN  --+                        |          |
     VIN ---------> [core: S1 + dummy --CTOP(C1)-- S2 + 2 dummies --X(C2)] --> [buffer] --> VOUT (10 pF)
                                                                                  ^
     IBIAS (5 uA drawn) --> [bias] --------------- VBP ---------------------------+
+
+EN also reaches the bias and the buffer.
 
 The leaf cells are xschem schematics in `xschem/`, each drawn by a Magic Tcl
 script in `layout/`. The top level `spice/kemscfilter.spice` is written by
@@ -33,7 +37,7 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 | kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
 | kemscfilter_buffer | INP INN OUT VBP EN VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor, power-down pull-downs on STAGE1 and OUT |
 | kemscfilter_bias | IBIAS EN VBP VDD VSS | PMOS diode and an RC filter on VBP, IBIAS pass switch and clamp, VBP pull-up for power-down |
-| kemscfilter | VIN VOUT CLK TM IBIAS VDD VSS | the four leaves and the routes between them |
+| kemscfilter | VIN VOUT CLK TM EN IBIAS VDD VSS | the four leaves and the routes between them |
 
 The buffer's inverting input INN is a port of its own so that the loop-gain
 bench can break the loop. The top level ties INN to OUT beside the buffer.
@@ -54,7 +58,7 @@ trim takes it out later.
 The table follows section 4 of the datasheet. Each figure is the worst over
 the corners that its row names: tt (1.80 V, 27 C), ss (1.62 V, -40 C, res
 and cap high) and ff (1.98 V, 125 C, res and cap low). They come from one
-`signoff run` of each configuration at revision 53099f6 (`make
+`signoff run` of each configuration at revision 4e9c643 (`make
 signoff_runs`, runs/signoff_runs.txt), and every configuration ends SIGNOFF
 PASS. "Leaves extracted" means that the core, buffer, bias and clock
 generator are simulated from their extracted layouts and the routes between
@@ -64,31 +68,38 @@ extracted flat.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
 |-----|-------|--------------|-------|-------|---------|
-| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.91 % | +1.02 % | ff | leaves extracted |
-| top_f3db, the same on the whole drawn top | within 5 % | +0.96 % | +1.11 % | ff | top extracted |
-| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.90 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
-| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.02 mV, -0.12 mV | -0.34 mV | ff, 0.2 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.04 mV | +0.11 mV | ff | leaves extracted |
-| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.48 mV | 125 C, sample 21 | leaves extracted |
-| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 5 | leaves extracted |
-| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | leaves extracted |
-| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.3 uA | 59.3 uA | tt | leaves extracted |
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.97 % | +1.00 % | ff | leaves extracted |
+| top_f3db, the same on the whole drawn top | within 5 % | +0.92 % | +1.00 % | ff | top extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.89 %, +0.95 % | +0.95 % | tt, 2 MHz | leaves extracted |
+| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | tt | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.20 mV, -0.13 mV | -0.45 mV | ff, 0.6 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.10 mV | +0.20 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.35 mV | 125 C, sample 38 | leaves extracted |
+| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 16 | leaves extracted |
+| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
+| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.09 % | -0.09 % | tt | model against leaves extracted |
-| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.6 dB | ss | model |
-| core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.03 % | ff | core extracted |
-| buffer_phase_margin, buffer and bias alone | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | buffer and bias extracted |
-| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.56 ns | 5.91 ns | ff | clock generator extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.15 % | -0.15 % | tt | model against leaves extracted |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.5 dB | ss | model |
+| core_f3db, the core alone with ideal phases | within 5 % | +0.99 % | +1.09 % | ff | core extracted, buffer load from its schematic |
+| buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.58 ns | 5.92 ns | ff | clock generator extracted |
+| clkgen_gap_cold (own row), the same at ff, 1.98 V, -40 C | at least 3 ns | | 4.18 ns | ff, -40 C | clock generator extracted |
+| idd_pd (own row), VDD current with EN low, tt and ss | at most 1 uA | 0.002 uA | 0.002 uA | tt | leaves extracted |
+| idd_pd_ff (own row), the same at ff, 125 C | at most 3 uA | | 1.62 uA | ff | leaves extracted |
+| vout_pd (own row), VOUT with EN low | within 10 mV | 0.0006 mV | 1.16 mV | ff | leaves extracted |
+| wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.38 us | 1.63 us | ss | leaves extracted |
 
 The noise figure is an estimate from .noise plus kT/C, and says so in its
 bench, because ngspice has no periodic noise analysis. The thd row is a
-stretch row. Each of the planted faults is caught at all three corners:
-one C1 unit open (f3db, -47.9 % at ss), S2's CTOP dummy on PHI2 (tm_offset,
--4.84 mV at ff), TM forcing PHI1 only (tm_offset, -396 mV at ss) and a
-missing via on one C1 unit (core_f3db, -47.4 % at ss). Three budgets of the
+stretch row. Each of the planted faults is caught at every corner that its
+row runs: one C1 unit open (f3db, -47.9 % at ss), S2's CTOP dummy on PHI2
+(tm_offset, -4.83 mV at ff), the hold of phase 2 tied off so that TM forces
+PHI1 only (tm_offset, -396 mV at ss), the bias's pass switch left closed in
+power-down (idd_pd, 97 uA at tt and 20 uA at ss) and a missing via on one C1
+unit (core_f3db, -47.4 % at ss). Three budgets of the
 plan are missed while the rows that they protect are met (datasheet,
-section 9), and `signoff/pending` lists them.
+section 11), and `signoff/pending` lists them.
 
 ## 4 Use
 
@@ -101,8 +112,9 @@ On a fresh machine two commands do all the set-up. The first runs the main
 job at the typical corner (the step and tone benches on the filter with
 every leaf extracted, printing f-3dB and the attenuation, and a plot of the
 step response with the fitted pole in `build/step_response.png`), and the
-second passes the tests (pytest, then `signoff run` on each configuration in
-`signoff/`, each followed by its wall and CPU time).
+second passes the tests (pytest, then `signoff run` on every configuration
+in `signoff/` side by side, each log printed in turn with its wall and CPU
+time).
 
     make main
     make test
@@ -110,18 +122,21 @@ second passes the tests (pytest, then `signoff run` on each configuration in
 Other targets are `make netlist` (leaf netlists from xschem into
 `build/netlist/`, and the top without its estimated wire loads as the LVS
 view of the top), `make layout` (the drawn cells into `build/layout/`),
-`make pictures` (the picture of each drawn cell under `doc/`) and
-`make margin` (the buffer's headroom at the corners and crossings).
+`make pictures` (the picture of each drawn cell under `doc/`),
+`make margin` (the buffer's headroom at the corners and crossings) and
+`make views` (the GDS and Magic's LEF abstract of the top, its extracted
+netlist and its schematic netlist, in `build/views/`; datasheet, section
+10).
 
 The configurations in `signoff/` are:
 
 | Configuration | Kind | Judges |
 |---------------|------|--------|
-| kemscfilter.toml | models | every row of the specification on the whole filter, leaves extracted, top routes estimated; the model rows; three planted faults |
+| kemscfilter.toml | models | every row of the specification on the whole filter, leaves extracted, top routes estimated; the model rows; the project's power-down rows idd_pd, idd_pd_ff, vout_pd and wake_us; four planted faults |
 | kemscfilter_core.toml | analog | the drawn core: DRC, LVS, extraction, row core_f3db and the layout fault |
 | kemscfilter_buffer.toml | analog | the drawn buffer and bias: DRC, LVS, extraction, row buffer_phase_margin |
 | kemscfilter_clkgen.toml | analog | the drawn clock generator: DRC, LVS, extraction, row clkgen_gap with the switch row's gates as its load, and the project's row clkgen_gap_cold at ff and -40 C |
-| kemscfilter_top.toml | analog | the whole filter drawn and extracted flat: DRC, LVS, row top_f3db |
+| kemscfilter_top.toml | analog | the whole filter drawn and extracted flat: DRC, LVS, the LEF abstract, row top_f3db |
 
 ### Runs outside CI
 
@@ -143,6 +158,8 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | twophase | runs/twophase.txt | one 2 MHz step record fitted at the end of phi1 and at the end of phi2 |
 | core_extracted | runs/core_extracted.txt | core and corecap benches on the schematic and the extracted core, and C(CTOP) and C(X) from the extracted netlist |
 | bufcap | runs/bufcap.txt | the buffer's input capacitance on the schematic |
+| ibias | runs/ibias.txt | step, testmode, supply and loop at an IBIAS of 4 and 6 uA, every corner |
+| clkstop | runs/clkstop.txt | VOUT's drift with CLK stopped low (PHI2 held) and high (PHI1 held), tt and ff |
 | mim_ratio_spread | runs/mim_ratio_spread.txt | corecap on the extracted core, then 80 seeded draws of the 32 MIM units at 0.28 % and 0.047 % sigma per unit |
 | bias_buffer_pd | runs/bias_buffer_pd.txt | buffer and bias with EN low, item by item, and the wake at tt, ss, ff and ff at 1.62 V; the pass switch candidates; the loop on the extracted cells; the power-down bench on a copy with the planted pass switch fault |
 | faults | runs/faults.txt | the planted faults, recorded when only the core was drawn |
@@ -199,7 +216,7 @@ pictures`).
 | kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top, EN inverter to the west and the power-down pull-downs beside OUT's strap and east of M6 |
 | kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row, the pass switch in an n-well of its own and the other power-down devices under CF; abuts the buffer's west edge, EN and VBP meeting by abutment |
 | kemscfilter_clkgen | 194.0 x 26.0 | one row of 77 devices on met2 rails with a seven-track met2 channel above, and the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) west of the row |
-| kemscfilter | 182.9 x 154.5 | clock generator under the core with a routing channel, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side |
+| kemscfilter | 205.0 x 168.5 | clock generator under the core with a routing channel, the core above its wake RC, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side, EN up between the trunks and the clock generator to the bias |
 
 ![drawn top cell](doc/kemscfilter.png)
 

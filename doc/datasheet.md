@@ -71,7 +71,12 @@ The figures in section 4 hold over these conditions.
 | Clock duty cycle | | 50 | | % |
 | Input voltage | 0.2 | | 0.6 | V |
 | Output load | | 10 | | pF |
-| IBIAS current (drawn) | | 5 | | uA |
+| IBIAS current (drawn) | 4 | 5 | 6 | uA |
+
+Every row holds with IBIAS at 4 and at 6 uA at every corner (f-3dB +0.77
+to +0.96 %, tm_diff at most 0.28 mV, phase margin at least 78.3 deg, supply
+70.6 uA at tt and 6 uA; `make ibias`, runs/ibias.txt, leaves extracted).
+No IBIAS outside 4 to 6 uA was simulated.
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, 125 C, resistors and capacitors low). The
@@ -86,8 +91,9 @@ draws at ff (`make mim_ratio_spread`, runs/mim_ratio_spread.txt).
 
 Every row of the specification is listed below with its limit, its value at
 the typical corner, its worst value over the corners that it names, and
-where that worst value falls. The figures come from one run of
-`signoff run` on each configuration at revision 53099f6, recorded in
+where that worst value falls. Rows marked own are the project's, beyond the
+specification, and are not in its locked limits. The figures come from one run of
+`signoff run` on each configuration at revision 4e9c643, recorded in
 runs/signoff_runs.txt (`make signoff_runs`). Every configuration ends
 SIGNOFF PASS. "Leaves extracted" means that every leaf cell (core,
 buffer, bias, clock generator) is simulated from its extracted layout and
@@ -97,22 +103,27 @@ top cell, extracted flat.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
 |-----|-------|--------------|-------|-------|---------|
-| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.91 % | +1.02 % | ff | leaves extracted |
-| top_f3db, the same on the whole drawn top | within 5 % | +0.96 % | +1.11 % | ff | top extracted |
-| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.90 %, +0.90 % | +0.90 % | tt, 0.25 MHz | leaves extracted |
-| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.02 mV, -0.12 mV | -0.34 mV | ff, 0.2 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.04 mV | +0.11 mV | ff | leaves extracted |
-| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.48 mV | 125 C, sample 21 | leaves extracted |
-| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 5 | leaves extracted |
-| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | leaves extracted |
-| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.3 uA | 59.3 uA | tt | leaves extracted |
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.97 % | +1.00 % | ff | leaves extracted |
+| top_f3db, the same on the whole drawn top | within 5 % | +0.92 % | +1.00 % | ff | top extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.89 %, +0.95 % | +0.95 % | tt, 2 MHz | leaves extracted |
+| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | tt | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.20 mV, -0.13 mV | -0.45 mV | ff, 0.6 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.10 mV | +0.20 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.35 mV | 125 C, sample 38 | leaves extracted |
+| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 16 | leaves extracted |
+| phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
+| supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.09 % | -0.09 % | tt | model against leaves extracted |
-| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.6 dB | ss | model |
-| core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.03 % | ff | core extracted |
-| buffer_phase_margin, buffer and bias alone | at least 55 deg | 85.2 deg, 85.0 deg | 80.7 deg | ff, 0.6 V | buffer and bias extracted |
-| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.56 ns | 5.91 ns | ff | clock generator extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.15 % | -0.15 % | tt | model against leaves extracted |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.5 dB | ss | model |
+| core_f3db, the core alone with ideal phases | within 5 % | +0.99 % | +1.09 % | ff | core extracted, buffer load from its schematic |
+| buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.58 ns | 5.92 ns | ff | clock generator extracted |
+| clkgen_gap_cold (own row), the same at ff, 1.98 V, -40 C | at least 3 ns | | 4.18 ns | ff, -40 C | clock generator extracted |
+| idd_pd (own row), VDD current with EN low, tt and ss | at most 1 uA | 0.002 uA | 0.002 uA | tt | leaves extracted |
+| idd_pd_ff (own row), the same at ff, 125 C | at most 3 uA | | 1.62 uA | ff | leaves extracted |
+| vout_pd (own row), VOUT with EN low | within 10 mV | 0.0006 mV | 1.16 mV | ff | leaves extracted |
+| wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.38 us | 1.63 us | ss | leaves extracted |
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so
 the buffer's noise comes from .noise and the sampled noise from kT/C with
@@ -145,21 +156,32 @@ in the clock generator, and then the next CLK rise, both phases open
 together as when TM falls.
 
 The power-down figures below are rows of the project's own, measured with
-every leaf extracted (signoff/kemscfilter.toml).
+every leaf extracted (signoff/kemscfilter.toml, runs/signoff_runs.txt at
+revision 4e9c643). The 5 uA sink stays connected and CLK keeps running.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |-----|-------|----|----|----|---------|
-| idd_pd, VDD current with EN low, CLK running, 5 uA sink connected | at most 1 uA (tt, ss), 3 uA (ff) | IDD_TT | IDD_SS | IDD_FF | leaves extracted |
-| vout_pd, VOUT with EN low | within 10 mV | VOUT_TT | VOUT_SS | VOUT_FF | leaves extracted |
-| wake_us, EN rising to VOUT within 1 mV of its value 100 cycles later | at most 10 us | WAKE_TT | WAKE_SS | WAKE_FF | leaves extracted |
+| idd_pd, VDD current with EN low, CLK running, 5 uA sink connected | at most 1 uA (tt, ss), 3 uA (ff) | 0.002 uA | 0.0001 uA | 1.62 uA | leaves extracted |
+| vout_pd, VOUT with EN low | within 10 mV | 0.0006 mV | 0.0001 mV | 1.16 mV | leaves extracted |
+| wake_us, EN rising to VOUT within 1 mV of its value 100 cycles later | at most 10 us | 1.38 us | 1.63 us | 1.20 us | leaves extracted |
 
-The wake delay of the clock generator alone is WAKE_DELAY. Item by item,
-the power-down current at ff, 125 C on the schematic is 0.54 uA of off
-current in the buffer's current sources, 0.14 uA in the bias's pass switch
-and 0.77 uA in the clock generator, 1.45 uA in all (power_down_current.rst).
+The clock generator's RC runs out 1.11 to 1.78 us after EN rises over the
+corners and crossings, and the phases open on the next CLK rise, so the
+wake delay at 1 MHz is 1.1 to 2.8 us (extracted clock generator,
+runs/clkgen_pd.txt). At a slower clock the wait for the CLK rise adds up to
+one period. EN edges at eight points of a clock period at ff, 1.98 V,
+-40 C give no overlap, a smallest gap of 4.17 ns and no phase pulse
+shorter than 496 ns (runs/en_edges.txt). Item by item, the power-down
+current at ff, 125 C on the schematic is 0.54 uA of off current in the
+buffer's current sources, 0.14 uA in the bias's pass switch and 0.94 uA in
+the clock generator (power_down_current.rst). IBIAS sits 11 to 14 mV below
+VSS in power-down, because the clamp returns the sink's current through
+VSS.
 
 With CLK stopped the filter holds, but junction leakage moves X. VOUT then
-drifts by CLKSTOP. The clock must therefore keep running at 0.25 MHz or
+drifts by -0.72 mV/ms at tt and -13.2 mV/ms at ff, 125 C with CLK stopped
+low (PHI2 held), and by -0.25 and -4.6 mV/ms with CLK stopped high (PHI1
+held), with every leaf extracted (runs/clkstop.txt). The clock must therefore keep running at 0.25 MHz or
 more while the filter is enabled, and EN low is the way to park it:
 power-down tracks VIN, so the filter wakes with X already at the input.
 
@@ -218,14 +240,16 @@ are listed below.
 |------|-----------|------------|----------|
 | kemscfilter_core | 149.9 x 78.9 | 11 821 | C1 pair on the diagonal at the centre of a 4 x 8 active field with a dummy ring; switch row as one shared-diffusion chain |
 | kemscfilter_buffer | 124.0 x 56.6 | 7 018 | input pair and mirror load each ABBA with end dummies |
-| kemscfilter_bias | 36.0 x 56.0 | 2 015 | diode in the buffer's current-source row height, end dummies |
-| kemscfilter_clkgen | 79.0 x 6.5 | 513 | one row of 34 devices |
-| kemscfilter (top) | 182.9 x 154.5 | 28 251 | X 3 um long on met4 with VSS lines either side |
+| kemscfilter_bias | 36.0 x 56.0 | 2 015 | diode in the buffer's current-source row height, end dummies; power-down pass switch in an n-well of its own |
+| kemscfilter_clkgen | 194.0 x 26.2 | 5 076 | one row of 77 devices, and the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) at its west end |
+| kemscfilter (top) | 205.0 x 168.5 | 34 533 | X 3 um long on met4 with VSS lines either side |
 
 The top cell places the clock generator under the core with a routing
 channel between them, the buffer on the core so that X runs straight into
 INP, and the bias against the buffer's west edge. VDD and VSS run up the
-west side on met3 and met2. Every estimated route load of the hand-written
+west side on met3 and met2. The core stands above the clock generator's
+wake RC, and EN rises between the supply trunks and the clock generator to
+the bias's east column, where the bias and buffer share it by abutment. Every estimated route load of the hand-written
 top is at least its drawn route (runs/routes.txt), so none was raised.
 
 ![drawn top cell](kemscfilter.png)

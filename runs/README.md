@@ -22,18 +22,22 @@ schematic.
   command line runs the schematic (rerun after the buffer's input pair and
   load were split for the layout).
 - Core extracted, the buffer, bias and clock generator from their
-  schematics: bufcap, core_extracted, faults, leakage, mc300, twophase and
-  model.
+  schematics: bufcap, core_extracted, faults, leakage, mc300 and twophase.
 - Core extracted alone: mim_ratio_spread.
 - Every leaf extracted, the first drawn clock generator: cx_attempts
   (revision c1d5ac0; its two variant patches were committed in the next
   revision, 77a0c3d, unchanged). The clock generator plays no part in its
   bufcap runs, and its agree run is repeated in curves.
-- Every leaf extracted as in the final design (revision 53099f6):
-  signoff_runs, curves, crossings, fault_model and routes.
+- Every leaf extracted, before the EN pin (revision 53099f6): curves,
+  crossings and fault_model.
+- Every leaf extracted, with the EN pin and the drawn clock generator with
+  its wake delay (the revision on each file's first line): signoff_runs,
+  routes, model, ibias and clkstop.
 - The clock generator with EN alone, at the revision in its first line:
   clkgen_pd (its command lines with `--schematic` run the schematic, the
   others the extracted cell) and en_edges (extracted cell).
+- The buffer and bias with EN on their schematics, made before they were
+  drawn: bias_buffer_pd (its loop runs the extracted cells).
 
 signoff_runs.txt holds the verbose output of `signoff run` on every
 configuration, with the wall and CPU time of each, and is the source of the
