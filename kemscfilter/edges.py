@@ -1,7 +1,6 @@
 # ============================================================================
 # edges.py  phase hold, release, gaps and pulses around the EN edges
 # ============================================================================
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kemscfilter import clock
-from kemscfilter.post import environment_value, one_line
+from kemscfilter.post import Parser, environment_value, one_line
 from kemscfilter.waveform import MeasureError, read_waveform
 
 COLUMNS = ("time", "en", "phi1", "phi2")
@@ -151,12 +150,6 @@ def measure_edges(path, vdd=None):
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        print(f"Error: {message}")
-        sys.exit(2)
-
 
 def main(argv=None):
     parser = Parser(prog="python3 -m kemscfilter.edges",
