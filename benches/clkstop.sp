@@ -23,7 +23,14 @@ bclk  clks 0 v = {stop*vdd} + (time < {tstop}) * (v(clkp) - {stop*vdd})
 vsig  vsig 0 {vin}
 
 .save v(vout) v(vsig)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .meas tran vout_early avg par('v(vout) - v(vsig)') from={tstop + 19u} to={tstop + 20u}
 .meas tran vout_late  avg par('v(vout) - v(vsig)') from={tend - 1u}   to={tend}

@@ -55,7 +55,14 @@ rin   vsig vin 1k
 xdut  vin x phi1 phi1b phi2 phi2b 0 kemscfilter_core
 
 .save v(vsig) v(x) v(phi1) v(phi2)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .control
 run

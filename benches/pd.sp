@@ -20,7 +20,14 @@ vclk clks 0 pulse(0 {vdd} {ttm} 2n 2n {tper/2 - 2n} {tper})
 vsig vsig 0 {vin}
 
 .save i(vdd) v(vout)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .meas tran idd_pd     avg i(vdd)  from={tend - 10*tper} to={tend}
 .meas tran vout_pd    avg v(vout) from={tend - 10*tper} to={tend}

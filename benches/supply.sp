@@ -17,7 +17,14 @@ vclk clks 0 pulse(0 {vdd} {ttm} 2n 2n {tper/2 - 2n} {tper})
 vsig vsig 0 {vin}
 
 .save i(vdd)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .meas tran idd avg i(vdd) from={ttm + 20*tper} to={tend}
 .meas tran idd_ua param='-1e6*idd'

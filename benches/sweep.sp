@@ -18,7 +18,14 @@ vclk  clks 0 pulse(0 {vdd} {ttm} 2n 2n {tper/2 - 2n} {tper})
 vtone vsig 0 sin(0.4 0.1 {ratio*fclk} {ttm})
 
 .save v(vsig) v(vout) v(xdut.phi1) v(xdut.phi2)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .control
 run

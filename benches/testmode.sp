@@ -21,7 +21,14 @@ vclk  clkp 0 pulse(0 {vdd} {tclk} 2n 2n {tper/2 - 2n} {tper})
 vsig  vsig 0 {vin}
 
 .save v(vsig) v(vout)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .meas tran tm_err   avg par('v(vout) - v(vsig)') from={thigh - 2u} to={thigh}
 .meas tran tmh_err  avg par('v(vout) - v(vsig)') from={tlow - 2u} to={tlow}

@@ -19,7 +19,14 @@ vdc   vlev 0 pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0.4)
 vtone vsig vlev sin(0 0.15 {0.45*fclk} {ttone})
 
 .save v(vsig) v(vout) v(xdut.phi1) v(xdut.phi2)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .control
 run

@@ -54,7 +54,14 @@ cload4 x4 0 {cload}
 cload5 x5 0 {cload}
 
 .save v(phi1) v(x1) v(x2) v(x3) v(x4) v(x5)
-.tran 2n {tend}
+
+* ----------------------------------------------------------------------------
+* Tolerance and maximum step
+* ----------------------------------------------------------------------------
+.param reltol = 1e-4
+.param tmax   = {tper/20}
+.options reltol={reltol}
+.tran 2n {tend} 0 {tmax}
 
 .control
 run
