@@ -17,12 +17,13 @@
 .param tend     = {t_en_on + 101*tper}
 .csparam t_en_on = {t_en_on}
 .csparam tper    = {tper}
+.csparam vdd     = {vdd}
 
 vtm  tms  0 pwl(0 {vdd} {ttm - tper/2} {vdd} {ttm - tper/2 + 2n} 0)
 vclk clks 0 pulse(0 {vdd} {ttm} 2n 2n {tper/2 - 2n} {tper})
 vsig vsig 0 {vin}
 
-.save v(vout)
+.save v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.vbp)
 
 * ----------------------------------------------------------------------------
 * Tolerance and maximum step
@@ -41,5 +42,26 @@ let outside = abs(v(vout) - vout_final) gt 1m
 let late    = time * outside * (time le tfinal)
 let wake_us = 1e6*(vecmax(late) - t_en_on)
 echo "wake_us = $&wake_us"
+
+* VBP at the phase release and 1 us after EN
+* EN crosses VDD/2 halfway up its 2 ns edge. The phases are released when
+* the first of them falls through VDD/2 after EN rises. Here EN rises just
+* after a CLK rise, so the release waits most of a period after the wake RC
+* runs out; 1 us after EN comes before the RC's earliest run-out.
+let ten_mid = t_en_on + 1n
+let t_1us   = ten_mid + 1u
+let vhalf   = vdd/2
+meas tran rel1 when v(xdut.phi1)=$&vhalf fall=1 td=$&t_en_on
+meas tran rel2 when v(xdut.phi2)=$&vhalf fall=1 td=$&t_en_on
+let trel = rel1 + (rel2 - rel1)*(rel2 lt rel1)
+meas tran vbp_final avg v(xdut.vbp) from=$&tfrom to=$&tfinal
+meas tran vbp_rel find v(xdut.vbp) at=$&trel
+meas tran vbp_1us find v(xdut.vbp) at=$&t_1us
+let release_us     = 1e6*(trel - ten_mid)
+let vbp_release_mv = 1e3*(vbp_rel - vbp_final)
+let vbp_1us_mv     = 1e3*(vbp_1us - vbp_final)
+echo "release_us = $&release_us"
+echo "vbp_release_mv = $&vbp_release_mv"
+echo "vbp_1us_mv = $&vbp_1us_mv"
 .endc
 .end

@@ -181,6 +181,8 @@ loads VOUT with 10 pF.
 | testmode | tm_offset_mv, clk_offset_mv, tm_diff_mv | tm_offset, range |
 | loop | pm_deg, gbw_hz, dc_gain_db | phase_margin |
 | supply | idd_ua | supply |
+| pd | idd_pd_ua, vout_pd_mv | idd_pd, idd_pd_ff, vout_pd |
+| wake | wake_us, and as design figures release_us (EN rising to the phase release) and VBP's error against its final value at the release and 1 us after EN (vbp_release_mv, vbp_1us_mv) | wake_us |
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
 | clkgen_pd | idd_pd_ua with EN = 0 and CLK running, wake_us and its RC part rc_us, hold and power-down levels | none (design run) |
