@@ -249,11 +249,17 @@ leakage: netlist layout
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner ff --at temp=27$(,)125 --at fclk=0.25e6$(,)1e6 --at vin=0.4 --out build/runs/leakage.extracted -j 4))
 
 # the filter at an IBIAS of 4 and 6 uA, every corner
+IBIAS_AT := --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --samples 0
 ibias: netlist layout
 	$(call record, \
-	  $(call simulate,signoff/kemscfilter.toml step --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at fclk=1e6 --samples 0 --out build/runs/ibias.step -j $(JOBS)); \
-	  $(call simulate,signoff/kemscfilter.toml testmode supply --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at fclk=1e6 --at vin=0.4 --out build/runs/ibias -j $(JOBS)); \
-	  $(call simulate,signoff/kemscfilter.toml loop --corner tt$(,)ss$(,)ff --at isink=4e-6$(,)6e-6 --at vin=0.2$(,)0.6 --out build/runs/ibias.loop -j $(JOBS)))
+	  $(call simulate,signoff/kemscfilter.toml step $(IBIAS_AT) --at fclk=1e6 --out build/runs/ibias.step -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml testmode supply $(IBIAS_AT) --at fclk=1e6 --at vin=0.4 --out build/runs/ibias -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml loop $(IBIAS_AT) --at vin=0.2$(,)0.6 --out build/runs/ibias.loop -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml testmode $(IBIAS_AT) --at fclk=1e6 --at vin=0.2$(,)0.6 --out build/runs/ibias.range -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml step $(IBIAS_AT) --at fclk=0.25e6$(,)2e6 --out build/runs/ibias.tuning -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml tone $(IBIAS_AT) --at fclk=1e6 --out build/runs/ibias.tone -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml pd $(IBIAS_AT) --at fclk=1e6 --out build/runs/ibias.pd -j $(JOBS)); \
+	  $(call simulate,signoff/kemscfilter.toml wake $(IBIAS_AT) --at fclk=1e6 --at vin=0.4 --out build/runs/ibias.wake -j $(JOBS)))
 
 # VOUT's drift with CLK stopped low (PHI2 held) and high (PHI1 held)
 clkstop: netlist layout

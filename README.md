@@ -158,7 +158,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | twophase | runs/twophase.txt | one 2 MHz step record fitted at the end of phi1 and at the end of phi2 |
 | core_extracted | runs/core_extracted.txt | core and corecap benches on the schematic and the extracted core, and C(CTOP) and C(X) from the extracted netlist |
 | bufcap | runs/bufcap.txt | the buffer's input capacitance on the schematic |
-| ibias | runs/ibias.txt | step, testmode, supply and loop at an IBIAS of 4 and 6 uA, every corner |
+| ibias | runs/ibias.txt | step at 0.25, 1 and 2 MHz, testmode at VIN 0.2, 0.4 and 0.6 V, supply, loop, tone, pd and wake at an IBIAS of 4 and 6 uA, every corner |
 | clkstop | runs/clkstop.txt | VOUT's drift with CLK stopped low (PHI2 held) and high (PHI1 held), tt and ff |
 | mim_ratio_spread | runs/mim_ratio_spread.txt | corecap on the extracted core, then 80 seeded draws of the 32 MIM units at 0.28 % and 0.047 % sigma per unit |
 | bias_buffer_pd | runs/bias_buffer_pd.txt | buffer and bias with EN low, item by item, and the wake at tt, ss, ff and ff at 1.62 V; the pass switch candidates; the loop on the extracted cells; the power-down bench on a copy with the planted pass switch fault |
