@@ -7,11 +7,14 @@ with "+changes" had uncommitted edits in xschem/, spice/, benches/, layout/,
 kemscfilter/ or signoff/ when the run started. For the files in this folder
 those edits were, as read back from git against the later commits:
 
-- 944c226+changes (crossings): the [[fault]] entries of the sign-off
-  configurations and the picture target; no circuit, layout or bench edit.
 - 20e086c+changes (bufcap, core_extracted, faults, twophase): the junction
-  bench and its [[bench]] entry, and a comment in benches/core.sp; no
-  circuit or layout edit.
+  bench and its [[bench]] entry, and a comment in benches/core.sp, all
+  committed in 3855e7b; no circuit or layout edit.
+- 06d046c+changes (routes): the top cell's layout script
+  layout/kemscfilter.tcl, committed in the next revision ac7f524 with the
+  record (core raised over the clock generator's wake RC, phase routes run
+  west, EN routed to the clock generator and up to the bias); no circuit,
+  leaf layout or bench edit.
 
 The netlists differ between the files, as the cells were drawn one after
 another. A command line with `--schematic` ran every cell from its
