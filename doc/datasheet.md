@@ -149,11 +149,18 @@ so the outside sink's 5 uA returns through VSS and every current source of
 the buffer is off. The buffer pulls its first stage and VOUT to VSS, so
 VOUT reads low and never floats. CLK and TM may keep toggling.
 
-When EN rises the bias returns through its RC filter in about 80 ns and the
-buffer starts up while both phases are still held closed, so VIN absorbs
-the kick that the starting buffer gives X. After a wake delay set by an RC
-in the clock generator, and then the next CLK rise, both phases open
-together as when TM falls.
+When EN rises the buffer starts up while both phases are still held
+closed, so VIN absorbs the kick that the starting buffer gives X. After a
+wake delay set by an RC in the clock generator, and then the next CLK rise,
+both phases open together as when TM falls. VBP returns from VDD through
+the bias's RC filter and the gates of the buffer's ten current sources, so
+it settles over microseconds rather than the 80 ns of the filter alone.
+The wake bench measures it with every leaf extracted (`signoff sim` at
+revision 24d4d9d, VIN 0.4 V, 1 MHz clock). There EN rises just after a CLK
+rise and the phases are released 1.99 us later, when VBP is 0.23 mV (tt),
+0.47 mV (ss) and 0.11 mV (ff) above its final value. At 1 us after EN,
+earlier than the wake RC runs out at any corner or crossing (1.11 us at the
+earliest), it is still 10.6, 23.5 and 5.2 mV above.
 
 The power-down figures below are rows of the project's own, measured with
 every leaf extracted (signoff/kemscfilter.toml, runs/signoff_runs.txt at
