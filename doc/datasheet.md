@@ -73,10 +73,33 @@ The figures in section 4 hold over these conditions.
 | Output load | | 10 | | pF |
 | IBIAS current (drawn) | 4 | 5 | 6 | uA |
 
-Every row holds with IBIAS at 4 and at 6 uA at every corner (f-3dB +0.77
-to +0.96 %, tm_diff at most 0.28 mV, phase margin at least 78.3 deg, supply
-70.6 uA at tt and 6 uA; `make ibias`, runs/ibias.txt, leaves extracted).
-No IBIAS outside 4 to 6 uA was simulated.
+The rows below were run with IBIAS at 4 and at 6 uA at tt, ss and ff with
+every leaf extracted (`make ibias`, runs/ibias.txt, revision 320fe93), and
+each holds its limit at both currents. The table gives the worst figure
+over both currents and the corners of the row. Tuning was run at every
+corner. Supply is given at tt, the only corner of its row (74.3 uA at ff
+and 6 uA).
+
+| Row | Limit | Worst at 4 and 6 uA | Where |
+|-----|-------|---------------------|-------|
+| f3db, 1 MHz | within 5 % | +0.99 % | ff, 6 uA |
+| tuning, 0.25 and 2 MHz | within 5 % | +0.99 % | ff, 0.25 MHz, 6 uA |
+| atten, 1 MHz | at least 27 dB | 29.7 dB | ff, 4 uA |
+| range, VIN 0.2 and 0.6 V | within 15 mV | -1.05 mV | ff, 0.2 V, 6 uA |
+| tm_offset, VIN 0.4 V | within 2 mV | +0.64 mV | ff, 4 uA |
+| phase_margin, VIN 0.2 and 0.6 V | at least 55 deg | 78.3 deg | ff, 0.6 V, 4 uA |
+| supply, tt | at most 100 uA | 70.6 uA | tt, 6 uA |
+| idd_pd, tt and ss | at most 1 uA | 0.002 uA | tt, both currents |
+| idd_pd_ff, ff | at most 3 uA | 1.62 uA | ff, both currents |
+| vout_pd | within 10 mV | 1.16 mV | ff, both currents |
+| wake_us | at most 10 us | 1.79 us | ss, 4 uA |
+
+The mismatch rows (mc_offset, mc_f3db), noise, agreement and thd were not
+run at 4 or 6 uA, and no IBIAS outside 4 to 6 uA was simulated. These runs
+use a relative tolerance of 1e-4 and a 50 ns maximum step, while the
+figures of section 4 come from ngspice's defaults. The clocked offset at ff
+moves with these settings and hardly with IBIAS (tm_offset +0.64 mV at
+both currents), so the offsets above are larger than in section 4.
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, 125 C, resistors and capacitors low). The

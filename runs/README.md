@@ -42,6 +42,11 @@ schematic.
 - The buffer and bias with EN on their schematics, made before they were
   drawn: bias_buffer_pd (its loop runs the extracted cells).
 
+`signoff sim` judges a row at every corner that it runs, whatever corners
+the row names. In ibias.txt the line "row idd_pd, missed" is the ff figure
+(1.62 uA), which the row idd_pd_ff judges against its 3 uA; idd_pd at tt
+and ss is 0.002 uA at most.
+
 signoff_runs.txt holds the verbose output of `signoff run` on every
 configuration, with the wall and CPU time of each, and is the source of the
 figures in the datasheet.
