@@ -181,7 +181,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges
+.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -205,6 +205,12 @@ en_edges: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter_clkgen.toml en_edge --corner ff --at temp=-40 --at edge=$(EN_EDGES) --at tm=0$(,)1 --out build/runs/en_edges -j 2); \
 	  $(call simulate,benches/crossings.toml wake --corner ff_low_hot --out build/runs/en_edges.wake -j 1))
+
+# the filter after a 10 us supply ramp, EN tied high, EN and TM tied high,
+# and EN rising 20 us after the ramp, at the fast cold and slow hot crossings
+startup: netlist layout
+	$(call record, \
+	  $(call simulate,benches/crossings.toml startup --corner ff_cold$(,)ss_hot --at case=1$(,)2$(,)3 --samples 0 --out build/runs/startup -j 2))
 
 # every configuration whole, with each item and the time of each run
 signoff_runs: netlist layout
