@@ -17,6 +17,10 @@
 # contact on top. Both ends of the resistor chain rise from bottom pads to
 # their tracks, and the capacitor's gate comes down to its own. Those
 # tracks run west over the block.
+#
+# The power-on hold follows the wake RC: its gate-oxide capacitor, then
+# one n-well holding the two long charge pfets upright and the hold pfet
+# at their foot, with an n-tap strip up its east side.
 
 set vss_y      {0.0 0.5}
 set vdd_y      {0.8 1.3}
@@ -39,6 +43,12 @@ set rc_y       1.8
 set rc_pitch   0.83
 set rc_count   26
 set rc_gap     1.5
+
+# power-on hold: gap from the capacitor's tap strip to the n-well, pitch
+# of the upright pfets, the hold pfet's centre above the rails
+set por_gap    1.0
+set por_pitch  1.8
+set por_hold_y 2.5
 
 # bottom of the gate contact strip of the flat devices, above the row
 set gate_contact_y {nl 0.37 nw 0.51 pl 0.415}
@@ -160,6 +170,7 @@ set track {
     DELAY2_MID  1
     DRIVE2      1
     ENB         2
+    POR         3
     PHI1        2
     PHI2B       2
     ARMED       3
@@ -247,6 +258,12 @@ set cell(wake_r) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35
                       w 0.35 l 20 nx $rc_count guard 0]
 set cell(wake_c) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
                       w 22 l 20 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(por_c)  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+                      w 22 l 10 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(por_p)  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+                      w 0.42 l 20 nf 1 m 1 guard 0 topc 1 botc 0]
+set cell(por_h)  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+                      w 1.68 l 1 nf 1 m 1 guard 0 topc 1 botc 0]
 
 cellname create kemscfilter_clkgen
 load kemscfilter_clkgen
@@ -268,7 +285,31 @@ set c_x       [expr {$margin + $rc_width + $rc_gap + 10.29}]
 set c_y       [expr {$rc_y + 11.285}]
 place $cell(wake_c) XMCW $c_x $c_y
 
-set row_start [expr {$c_x + 10.29 + $rc_gap}]
+# ----------------------------------------------------------------------------
+# Power-on hold
+# ----------------------------------------------------------------------------
+# The capacitor is the wake capacitor's generator at L = 10, its columns
+# 5.145 um either side of the centre. Turned upright, a charge pfet has its
+# drain and source pads 10.145 um above and below its centre and its gate
+# strip 0.35 um east of it. The hold pfet is turned the same way, so its
+# drain and source are bars above and below it and its gate contact lies
+# 0.98 um east.
+
+set cp_x      [expr {$c_x + 10.29 + $rc_gap + 5.29}]
+place $cell(por_c) XMCPO $cp_x $c_y
+
+set well_x0   [expr {$cp_x + 5.76 + $por_gap}]
+set pa_x      [expr {$well_x0 + 1.0}]
+set pb_x      [expr {$pa_x + $por_pitch}]
+set ph_x      [expr {$pb_x + 2.4}]
+set ntap_x    [expr {$ph_x + 1.66}]
+set well_x1   [expr {$ntap_x + 0.4}]
+set por_top   [expr {$c_y + 10.77}]
+place $cell(por_p) XMPPOA $pa_x $c_y 90
+place $cell(por_p) XMPPOB $pb_x $c_y 90
+place $cell(por_h) XMPPOH $ph_x $por_hold_y 90
+
+set row_start [expr {$well_x1 + 1.4}]
 
 # ----------------------------------------------------------------------------
 # Device row
@@ -445,24 +486,84 @@ line $c_x [expr {$y - 0.16}] [expr {$c_y + 11.235}]
 via $c_x $y
 reach WAKE $c_x
 
-# A tap strip beside each column keeps the capacitor's diffusion within
+# A tap strip beside each column keeps a capacitor's diffusion within
 # 15 um of a substrate tap (LU.2), which the rail's strip alone does not.
-set tap_low  [expr {$c_y - 11.155}]
-set tap_high [expr {$c_y + 10.845}]
-foreach side {-1 1} {
-    set x [expr {$c_x + $side * 10.145}]
-    line $x [expr {$ptap_y - 0.16}] [expr {$c_y - 10.855}]
-    via $x $ptap_y
-    tap $x $ptap_y
+proc oxide_cap_columns {x column} {
+    set tap_low  [expr {$::c_y - 11.155}]
+    set tap_high [expr {$::c_y + 10.845}]
+    foreach side {-1 1} {
+        set xc [expr {$x + $side * $column}]
+        line $xc [expr {$::ptap_y - 0.16}] [expr {$::c_y - 10.855}]
+        via $xc $::ptap_y
+        tap $xc $::ptap_y
 
-    set xt [expr {$c_x + $side * 10.675}]
-    foreach layer {psubdiff li} {
-        rect $layer [expr {$xt - 0.085}] $tap_low [expr {$xt + 0.085}] $tap_high
+        set xt [expr {$x + $side * ($column + 0.53)}]
+        foreach layer {psubdiff li} {
+            rect $layer [expr {$xt - 0.085}] $tap_low [expr {$xt + 0.085}] $tap_high
+        }
+        rect psubdiffcont [expr {$xt - 0.085}] [expr {$tap_low + 0.2}] [expr {$xt + 0.085}] [expr {$tap_high - 0.2}]
+        rect mcon [expr {$xt - 0.085}] [expr {$tap_low + 0.2}] [expr {$xt + 0.085}] [expr {$tap_high - 0.2}]
+        rect m1 [expr {$x + $side * ($column - 0.115)}] $tap_low [expr {$xt + $side * 0.115}] $tap_high
     }
-    rect psubdiffcont [expr {$xt - 0.085}] [expr {$tap_low + 0.2}] [expr {$xt + 0.085}] [expr {$tap_high - 0.2}]
-    rect mcon [expr {$xt - 0.085}] [expr {$tap_low + 0.2}] [expr {$xt + 0.085}] [expr {$tap_high - 0.2}]
-    rect m1 [expr {$c_x + $side * 10.03}] $tap_low [expr {$xt + $side * 0.115}] $tap_high
 }
+oxide_cap_columns $c_x 10.145
+
+# ----------------------------------------------------------------------------
+# Power-on hold wiring
+# ----------------------------------------------------------------------------
+
+# capacitor gate down to POR
+oxide_cap_columns $cp_x 5.145
+set y [track_y POR]
+line $cp_x [expr {$y - 0.16}] [expr {$c_y + 11.235}]
+via $cp_x $y
+reach POR $cp_x
+
+# charge pfets: gates to VSS, VDD into the foot of the first, the heads
+# joined, POR out of the foot of the second
+set pad_low  [expr {$c_y - 10.145}]
+set pad_high [expr {$c_y + 10.145}]
+foreach x [list $pa_x $pb_x] {
+    set xg [expr {$x + 0.35}]
+    line $xg [expr {$ptap_y - 0.16}] [expr {$c_y - 9.75}]
+    via $xg $ptap_y
+    tap $xg $ptap_y
+    line [expr {$x - 0.18}] $pad_high [expr {$pad_high + 0.75}]
+}
+rect m1 [expr {$pa_x - 0.31}] [expr {$pad_high + 0.45}] [expr {$pb_x - 0.05}] [expr {$pad_high + 0.75}]
+
+set x [expr {$pa_x - 0.18}]
+line $x [expr {$ntap_y - 0.16}] $pad_low
+via $x $ntap_y
+tap $x $ntap_y
+
+set x [expr {$pb_x - 0.18}]
+line $x $pad_low [expr {[track_y POR] + 0.16}]
+via $x [track_y POR]
+reach POR $x
+
+# hold pfet: source bar to VDD, drain bar to WAKE, gate to POR
+set x [expr {$ph_x - 0.2}]
+line $x [expr {$ntap_y - 0.16}] [expr {$por_hold_y - 0.6}]
+via $x $ntap_y
+tap $x $ntap_y
+line $x [expr {$por_hold_y + 0.6}] [expr {[track_y WAKE] + 0.16}]
+via $x [track_y WAKE]
+reach WAKE $x
+
+set x [expr {$ph_x + 0.98}]
+line $x [expr {$por_hold_y - 0.4}] [expr {[track_y POR] + 0.16}]
+via $x [track_y POR]
+reach POR $x
+
+# n-well with its tap along the rail and up the east side
+rect nwell $well_x0 $well_low $well_x1 $por_top
+foreach layer {nsubdiff li} {
+    rect $layer [expr {$well_x0 + 0.25}] [expr {$ntap_y - 0.085}] [expr {$well_x1 - 0.25}] [expr {$ntap_y + 0.085}]
+    rect $layer [expr {$ntap_x - 0.085}] [expr {$ntap_y - 0.085}] [expr {$ntap_x + 0.085}] [expr {$por_top - 0.4}]
+}
+rect nsubdiffcont [expr {$well_x0 + 0.45}] [expr {$ntap_y - 0.085}] [expr {$well_x1 - 0.45}] [expr {$ntap_y + 0.085}]
+rect nsubdiffcont [expr {$ntap_x - 0.085}] [expr {$ntap_y + 0.3}] [expr {$ntap_x + 0.085}] [expr {$por_top - 0.6}]
 
 # ----------------------------------------------------------------------------
 # Tracks
