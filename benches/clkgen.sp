@@ -43,10 +43,10 @@ xd2c    row  phi2b  row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xd2x    row  phi2b  row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * routes estimated in the top, raised once the top is drawn
-cw_phi1   phi1    vss    15f
-cw_phi1b  phi1b   vss    15f
-cw_phi2   phi2    vss    15f
-cw_phi2b  phi2b   vss    15f
+cw_phi1   phi1    vss    20f
+cw_phi1b  phi1b   vss    20f
+cw_phi2   phi2    vss    20f
+cw_phi2b  phi2b   vss    20f
 
 .tran 0.1n {tstart+4*period}
 .save v(phi1) v(phi1b) v(phi2) v(phi2b) i(vdd)

@@ -49,10 +49,10 @@ xs2_1   row  phi2   row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xd2c    row  phi2b  row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2x    row  phi2b  row  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-cw_phi1   phi1    vss    15f
-cw_phi1b  phi1b   vss    15f
-cw_phi2   phi2    vss    15f
-cw_phi2b  phi2b   vss    15f
+cw_phi1   phi1    vss    20f
+cw_phi1b  phi1b   vss    20f
+cw_phi2   phi2    vss    20f
+cw_phi2b  phi2b   vss    20f
 
 .save v(en) v(phi1) v(phi2)
 .tran 0.1n {tstop} 0 0.1n

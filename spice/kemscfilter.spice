@@ -21,10 +21,10 @@ xbias   IBIAS EN VBP VDD VSS                 kemscfilter_bias
 * Wire loads, estimated until the top is drawn
 * ----------------------------------------------------------------------------
 * About 0.1 fF per um for a minimum met1 or met2 line over field oxide.
-cw_phi1  PHI1  VSS 15f   $ 150 um, clock generator to the switch row
-cw_phi1b PHI1B VSS 15f   $ 150 um
-cw_phi2  PHI2  VSS 15f   $ 150 um
-cw_phi2b PHI2B VSS 15f   $ 150 um
+cw_phi1  PHI1  VSS 20f   $ 200 um, clock generator to the switch row
+cw_phi1b PHI1B VSS 20f   $ 200 um
+cw_phi2  PHI2  VSS 20f   $ 200 um
+cw_phi2b PHI2B VSS 20f   $ 200 um
 cw_x     X     VSS 5f    $ 50 um, C2 array edge to the buffer gate, counted in alpha
 cw_vin   VIN   VSS 10f   $ 100 um, pin to S1
 cw_vout  VOUT  VSS 10f   $ 100 um, buffer to pin, including the INN return
