@@ -33,6 +33,9 @@ schematic.
 - Every leaf extracted, with the EN pin and the drawn clock generator with
   its wake delay (the revision on each file's first line): signoff_runs,
   routes, model, ibias and clkstop.
+- Every leaf extracted, with the power-on hold in the clock generator and
+  the phase route estimates at 20 fF: startup, whose benches ramp VDD
+  from 0 V.
 - The clock generator with EN alone, at the revision in its first line:
   clkgen_pd (its command lines with `--schematic` run the schematic, the
   others the extracted cell) and en_edges (extracted cell).
