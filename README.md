@@ -33,7 +33,7 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 
 | Cell | Ports | Contents |
 |------|-------|----------|
-| kemscfilter_clkgen | CLK TM EN PHI1 PHI1B PHI2 PHI2B VDD VSS | clock gate on EN, cross-coupled NOR2 pair with long-L delay inverters, hold gating from TM and EN, phase drivers and complement inverters, RC wake delay with a release latched on a CLK rise |
+| kemscfilter_clkgen | CLK TM EN PHI1 PHI1B PHI2 PHI2B VDD VSS | clock gate on EN, cross-coupled NOR2 pair with long-L delay inverters, hold gating from TM and EN, phase drivers and complement inverters, RC wake delay with a release latched on a CLK rise, power-on hold of the wake delay |
 | kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
 | kemscfilter_buffer | INP INN OUT VBP EN VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor, power-down pull-downs on STAGE1 and OUT |
 | kemscfilter_bias | IBIAS EN VBP VDD VSS | PMOS diode and an RC filter on VBP, IBIAS pass switch and clamp, VBP pull-up for power-down |
@@ -166,6 +166,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
 | clkgen_pd | runs/clkgen_pd.txt | the clock generator's VDD current with EN = 0 and its wake delay at the corners and crossings, schematic and extracted |
 | en_edges | runs/en_edges.txt | EN falling and rising at eight points of a clock period, TM low and high, ff 1.98 V -40 C, extracted clock generator |
+| startup | runs/startup.txt | a 10 us supply ramp with EN tied high, with EN and TM tied high, and with EN rising 20 us later, at ff 1.98 V -40 C and ss 1.62 V 125 C |
 
 ## 5 Benches
 
@@ -215,8 +216,8 @@ pictures`).
 | kemscfilter_core | 149.9 x 78.9 | 6 x 10 MIM units with the C1 pair on the diagonal at the centre and a dummy ring; the switch row as one shared-diffusion chain under the array's long edge, CTOP straight down the column gap that the C1 pair faces |
 | kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top, EN inverter to the west and the power-down pull-downs beside OUT's strap and east of M6 |
 | kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row, the pass switch in an n-well of its own and the other power-down devices under CF; abuts the buffer's west edge, EN and VBP meeting by abutment |
-| kemscfilter_clkgen | 194.0 x 26.0 | one row of 77 devices on met2 rails with a seven-track met2 channel above, and the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) west of the row |
-| kemscfilter | 205.0 x 168.5 | clock generator under the core with a routing channel, the core above its wake RC, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side, EN up between the trunks and the clock generator to the bias |
+| kemscfilter_clkgen | 214.7 x 26.0 | one row of 77 devices on met2 rails with a seven-track met2 channel above, and west of the row the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) and the power-on hold (a 22 x 10 um gate capacitor and three upright pfets in one n-well) |
+| kemscfilter | 225.7 x 168.5 | clock generator under the core with a routing channel, the core above its wake RC, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side, EN up between the trunks and the clock generator to the bias |
 
 ![drawn top cell](doc/kemscfilter.png)
 

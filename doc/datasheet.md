@@ -178,6 +178,21 @@ the clock generator (power_down_current.rst). IBIAS sits 11 to 14 mV below
 VSS in power-down, because the clamp returns the sink's current through
 VSS.
 
+With EN tied high the filter starts by itself when the supply comes up. A
+power-on node in the clock generator lags VDD through a long-L pfet path
+and, while it lags, holds the wake capacitor charged, so both phases stay
+closed through the ramp and X tracks VIN as in power-down. Once the node
+has caught up, the wake delay runs as after EN rises and the phases open
+on a CLK rise. After a 10 us ramp they open 13.5 to 19.5 us from the start
+of the ramp, with VDD at its final value at every corner and crossing, and
+VOUT is already within 1 mV of VIN from 6.6 us at ff, 1.98 V, -40 C and
+8.5 us at ss, 1.62 V, 125 C (every leaf extracted, runs/startup.txt). A
+ramp of up to 100 us still presets X. The hold adds no supply current. It
+rearms only after the supply has fallen close to 0 V, and at ss, -40 C
+only after about 1 ms there. After a dip that does not rearm it, VOUT
+settles over about 100 cycles from wherever the dip left X (design note
+"No wake delay after a supply ramp with EN high").
+
 With CLK stopped the filter holds, but junction leakage moves X. VOUT then
 drifts by -0.72 mV/ms at tt and -13.2 mV/ms at ff, 125 C with CLK stopped
 low (PHI2 held), and by -0.25 and -4.6 mV/ms with CLK stopped high (PHI1
@@ -241,8 +256,8 @@ are listed below.
 | kemscfilter_core | 149.9 x 78.9 | 11 821 | C1 pair on the diagonal at the centre of a 4 x 8 active field with a dummy ring; switch row as one shared-diffusion chain |
 | kemscfilter_buffer | 124.0 x 56.6 | 7 018 | input pair and mirror load each ABBA with end dummies |
 | kemscfilter_bias | 36.0 x 56.0 | 2 015 | diode in the buffer's current-source row height, end dummies; power-down pass switch in an n-well of its own |
-| kemscfilter_clkgen | 194.0 x 26.2 | 5 076 | one row of 77 devices, and the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) at its west end |
-| kemscfilter (top) | 205.0 x 168.5 | 34 533 | X 3 um long on met4 with VSS lines either side |
+| kemscfilter_clkgen | 214.8 x 26.2 | 5 618 | one row of 77 devices, and at its west end the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) and the power-on hold (a 22 x 10 um gate capacitor and three upright pfets in one n-well) |
+| kemscfilter (top) | 225.7 x 168.5 | 38 021 | X 3 um long on met4 with VSS lines either side |
 
 The top cell places the clock generator under the core with a routing
 channel between them, the buffer on the core so that X runs straight into
@@ -250,7 +265,9 @@ INP, and the bias against the buffer's west edge. VDD and VSS run up the
 west side on met3 and met2. The core stands above the clock generator's
 wake RC, and EN rises between the supply trunks and the clock generator to
 the bias's east column, where the bias and buffer share it by abutment. Every estimated route load of the hand-written
-top is at least its drawn route (runs/routes.txt), so none was raised.
+top is at least its drawn route (runs/routes.txt). The phase estimates
+were raised from 15 to 20 fF when the power-on hold widened the clock
+generator and lengthened the PHI2 route to 15.4 fF.
 
 ![drawn top cell](kemscfilter.png)
 
