@@ -26,6 +26,13 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|transient op|stepping failed|simulati
 STEP_WARNING   = re.compile(r"^\s*warning: (dynamic |true )?(gmin|source) stepping failed", re.IGNORECASE)
 STEP_COMPLETED = re.compile(r"^\s*note: (true )?(gmin|source) stepping completed", re.IGNORECASE)
 
+PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
+SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+             "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# tolerance and maximum step of the long decks, which an accuracy run sets
+# with signoff sim --at reltol=... --at tmax=...
+TOLD = ("reltol", "tmax")
+
 INJECTION_LEVELS = (0.2, 0.3, 0.4, 0.5, 0.6)
 INJECTION_FROM   = 30        # first cycle used, well past the release from test mode
 FOLLOW_WINDOW    = (50.0, 105.0)
@@ -50,6 +57,27 @@ def environment_number(name):
         raise MeasureError(f"{name} is not a number ({text!r})") from None
 
 
+def spice_number(text, name):
+    """A positive SPICE number such as 1e-05 or 2n."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{name} is not a number ({text!r})")
+    value = float(match[1]) * SCALE.get(match[2], 1.0)
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} must be a positive number ({text!r})")
+    return value
+
+
+def told_settings():
+    """reltol and tmax that signoff sets for this run, if it sets them."""
+    told = {}
+    for name in TOLD:
+        text = os.environ.get(f"SIGNOFF_{name.upper()}", "").strip()
+        if text:
+            told[name] = spice_number(text, f"SIGNOFF_{name.upper()}")
+    return told
+
+
 class Simulator:
     """ngspice in batch mode on decks made of the header, the cells and a bench."""
 
@@ -69,9 +97,14 @@ class Simulator:
                    environment("SIGNOFF_NETLIST"))
 
     def compose(self, title, body, parameters):
+        """Deck text with the given parameters in place of the deck's own
+        defaults of the same names."""
+        given = {name.lower() for name in parameters}
+        kept = [line for line in body
+                if not ((match := PARAMETER.match(line)) and match[1].lower() in given)]
         lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f".param {name} = {value:.12g}" for name, value in parameters.items()]
-        return "\n".join(lines + body) + "\n"
+        return "\n".join(lines + kept) + "\n"
 
     def run(self, name, text):
         """Run one deck in a folder of its own; return the folder and the log."""
@@ -201,7 +234,7 @@ def injection(simulator, p, sampling, load, vdd):
     e = x - VIN at the end of phi1, so q follows from two successive
     samples without waiting for the release transient to die out.
     """
-    folder, _ = simulator.run_deck("injection", {"cload": load})
+    folder, _ = simulator.run_deck("injection", {"cload": load, **told_settings()})
     columns = ("time", "phi1") + tuple(f"x{index}" for index in range(1, 6))
     data = read_waveform(folder / "injection.dat", columns)
     ends = clock.ends_of_phi1(data["time"], data["phi1"], vdd / 2)

@@ -109,7 +109,7 @@ def inline(path, seen=()):
 
 def transistor_step(simulator, vdd, fclk):
     lines = inline(STEP_BENCH)
-    folder, _ = simulator.run("step", simulator.compose(lines[0], lines[1:], {}))
+    folder, _ = simulator.run("step", simulator.compose(lines[0], lines[1:], extract.told_settings()))
     return post.measure_step(folder / "step.dat", vdd, fclk)
 
 
