@@ -181,12 +181,41 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges
+.PHONY: signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
 	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
 	done)
+
+# Long benches at the settings that they had before (reltol 1e-3, a 2 ns
+# step), at the decks' own and at a reference (reltol 1e-5, 2 ns): tt, and
+# step also at ss and ff. thd reaches the injection deck of the model.
+ACCURACY_LONG      := step tone testmode supply pd wake clkstop thd
+ACCURACY_OLD       := --at reltol=1e-3 --at tmax=2n
+ACCURACY_REFERENCE := --at reltol=1e-5 --at tmax=2n
+ACCURACY_GROUPS    := tt corners sweep core
+accuracy: netlist layout
+	$(call record, \
+	  echo "Leaves extracted$(,) top routes estimated (kemscfilter.toml); the core extracted with the buffer and bias from their schematics (kemscfilter_core.toml)."; \
+	  echo "Settings: old $(ACCURACY_OLD)$(,) new the decks' own$(,) reference $(ACCURACY_REFERENCE)."; \
+	  for setting in old new reference; do \
+	    case $$setting in \
+	      (old) at="$(ACCURACY_OLD)" ;; \
+	      (new) at="" ;; \
+	      (reference) at="$(ACCURACY_REFERENCE)" ;; \
+	    esac; \
+	    out=build/runs/accuracy.$$setting; \
+	    $(call simulate,signoff/kemscfilter.toml $(ACCURACY_LONG) --corner tt --samples 0 --at fclk=1e6 $$at --out $$out.tt -j 3) || exit 1; \
+	    $(call simulate,signoff/kemscfilter.toml step --corner ss$(,)ff --samples 0 --at fclk=1e6 $$at --out $$out.corners -j 2) || exit 1; \
+	    $(call simulate,signoff/kemscfilter.toml sweep --corner tt --at ratio=0.05 $$at --out $$out.sweep -j 1) || exit 1; \
+	    $(call simulate,signoff/kemscfilter_core.toml core --corner tt $$at --out $$out.core -j 1) || exit 1; \
+	  done; \
+	  for group in $(ACCURACY_GROUPS); do \
+	    runs="build/runs/accuracy.old.$$group build/runs/accuracy.new.$$group build/runs/accuracy.reference.$$group"; \
+	    echo "$$ $(PYTHON) -m kemscfilter.accuracy $$runs"; \
+	    $(PYTHON) -m kemscfilter.accuracy $$runs || exit 1; \
+	  done)
 
 # the clock generator's current in power-down and its wake delay at the
 # corners and the crossings, on its schematic and extracted
