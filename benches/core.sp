@@ -66,6 +66,7 @@ xdut  vin x phi1 phi1b phi2 phi2b 0 kemscfilter_core
 
 .control
 run
+rusage time
 let vin  = v(vsig)
 let vout = v(x)
 set wr_singlescale

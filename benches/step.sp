@@ -28,6 +28,7 @@ vsig vsig 0 pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0.5)
 
 .control
 run
+rusage time
 let vin  = v(vsig)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)

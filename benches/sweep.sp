@@ -29,6 +29,7 @@ vtone vsig 0 sin(0.4 0.1 {ratio*fclk} {ttm})
 
 .control
 run
+rusage time
 let vin  = v(vsig)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)

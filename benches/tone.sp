@@ -30,6 +30,7 @@ vtone vsig vlev sin(0 0.15 {0.45*fclk} {ttone})
 
 .control
 run
+rusage time
 let vin  = v(vsig)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)

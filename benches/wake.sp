@@ -34,6 +34,7 @@ vsig vsig 0 {vin}
 
 .control
 run
+rusage time
 let tfinal = t_en_on + 100*tper
 let tfrom  = tfinal - tper
 meas tran vout_final avg v(vout) from=$&tfrom to=$&tfinal

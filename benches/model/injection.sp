@@ -65,6 +65,7 @@ cload5 x5 0 {cload}
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata injection.dat phi1 x1 x2 x3 x4 x5
