@@ -16,6 +16,7 @@ VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE      = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*(.*)$")
 ANALYSIS    = re.compile(rf"^Total analysis time \(seconds\) = ({NUMBER})\s*$", re.MULTILINE)
+COMMAND_CPU = re.compile(rf"^ngspice CPU time ({NUMBER}) s in (\d+) runs\s*$", re.MULTILINE)
 
 # Tolerance of the new settings against the reference, by the unit that
 # ends a figure's name: (unit, relative, amount).
@@ -72,11 +73,20 @@ def analysis_seconds(path):
     return float(found[0])
 
 
+def command_seconds(path):
+    found = COMMAND_CPU.findall(path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise MeasureError(f"{path} holds {len(found)} lines of the command's ngspice CPU time, not one")
+    return float(found[0][0])
+
+
 def read_run(folder):
     """Figures and CPU seconds of one run folder of a deck or a command bench.
 
-    A command bench runs its own decks, each in a folder of its own, and
-    its CPU time is the sum of theirs.
+    The seconds are {"": the run's} for a deck. A command bench runs decks
+    of its own, each in a folder of its own, and prints the CPU time of
+    them all; each of its decks that prints ngspice's analysis time is
+    listed by name as well.
     """
     deck_log, command_log = folder / "run.log", folder / "command.log"
     if deck_log.is_file():
@@ -84,19 +94,18 @@ def read_run(folder):
         post_log = folder / "post.log"
         if post_log.is_file():
             figures.update(read_figures(post_log))
-        decks = {"": analysis_seconds(deck_log)}
+        seconds = {"": analysis_seconds(deck_log)}
     elif command_log.is_file():
         figures = read_figures(command_log)
-        logs = sorted(folder.glob("*/*.log"))
-        logs = [log for log in logs if log.stem == log.parent.name]
-        if not logs:
-            raise MeasureError(f"{folder} holds no ngspice log of the command's decks")
-        decks = {log.stem: analysis_seconds(log) for log in logs}
+        seconds = {"": command_seconds(command_log)}
+        for log in sorted(folder.glob("*/*.log")):
+            if log.stem == log.parent.name and ANALYSIS.search(log.read_text(errors="replace")):
+                seconds[log.stem] = analysis_seconds(log)
     else:
         raise MeasureError(f"{folder} holds neither run.log nor command.log")
     if not figures:
         raise MeasureError(f"{folder} printed no figure")
-    return figures, decks
+    return figures, seconds
 
 
 def read_setting(out):
@@ -171,16 +180,15 @@ def compare(folders):
             lines.append(f"{bench:<9} {where:<30} {name:<22} {old:>12.6g} {new:>12.6g} "
                          f"{reference:>12.6g} {new - reference:>11.4g} {text:>11}  {verdict}")
 
-        # CPU seconds, each deck of a command and the run's sum
+        # CPU seconds of the run and of a command's decks
         decks = [set(seconds) for _, seconds in runs]
         if any(found != decks[0] for found in decks):
             raise MeasureError(f"{bench} at {where} runs other decks at other settings")
-        parts = [(f"cpu_s[{deck}]", [seconds[deck] for _, seconds in runs])
-                 for deck in sorted(decks[0]) if deck]
-        parts.append(("cpu_s", [sum(seconds.values()) for _, seconds in runs]))
-        for label, seconds in parts:
+        for deck in sorted(decks[0]):
+            label = f"cpu_s[{deck}]" if deck else "cpu_s"
+            seconds = [found[deck] for _, found in runs]
             lines.append(f"{bench:<9} {where:<30} {label:<22} {seconds[0]:>12.1f} {seconds[1]:>12.1f} "
-                         f"{seconds[2]:>12.1f} {'':>11} {'':>11}  ngspice analysis time")
+                         f"{seconds[2]:>12.1f} {'':>11} {'':>11}  ngspice CPU")
 
     lines.append(f"{counted['met']} met, {counted['missed']} missed, "
                  f"{counted['no tolerance']} without a tolerance")
