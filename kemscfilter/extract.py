@@ -58,8 +58,8 @@ def environment_number(name):
 
 
 def spice_number(text, name):
-    """A positive SPICE number such as 1e-05 or 2n."""
-    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    """A positive SPICE number such as 1e-05, 2n or 2ns."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?s?", text.strip().lower())
     if not match:
         raise MeasureError(f"{name} is not a number ({text!r})")
     value = float(match[1]) * SCALE.get(match[2], 1.0)

@@ -171,3 +171,84 @@ def test_command_without_signoff():
 def test_missing_header(tmp_path):
     with pytest.raises(MeasureError, match="not found"):
         extract.Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+# ----------------------------------------------------------------------------
+# Tolerance and maximum step set by signoff
+# ----------------------------------------------------------------------------
+
+class Stop(Exception):
+    pass
+
+
+def captured_decks(tmp_path, monkeypatch):
+    """A simulator whose runs keep the deck text and stop."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    simulator = extract.Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    decks = []
+
+    def run(name, text):
+        decks.append(text)
+        raise Stop
+
+    monkeypatch.setattr(simulator, "run", run)
+    return simulator, decks
+
+
+def parameter_lines(text, name):
+    return [line.split("=", 1)[1].strip() for line in text.splitlines()
+            if line.lower().replace(" ", "").startswith(f".param{name}=")]
+
+
+@pytest.mark.parametrize("text, value", [("1e-05", 1e-5), ("0.001", 1e-3), ("2n", 2e-9),
+                                         ("50N", 5e-8), ("1meg", 1e6), ("2e-9", 2e-9)])
+def test_spice_number(text, value):
+    assert extract.spice_number(text, "SIGNOFF_TMAX") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["fast", "n2", "-2n", "0", "1e-5e", "2x"])
+def test_garbled_setting(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TMAX", text)
+    with pytest.raises(MeasureError, match="SIGNOFF_TMAX"):
+        extract.told_settings()
+
+
+def test_injection_deck_keeps_its_defaults(tmp_path, monkeypatch):
+    simulator, decks = captured_decks(tmp_path, monkeypatch)
+    with pytest.raises(Stop):
+        extract.injection(simulator, 0.9, 2e-13, 5e-15, 1.8)
+    assert parameter_lines(decks[0], "reltol") == ["1e-4"]
+    assert parameter_lines(decks[0], "tmax") == ["{tper/20}"]
+    assert parameter_lines(decks[0], "cload") == ["5e-15"]
+
+
+@pytest.mark.parametrize("reltol, tmax", [("1e-05", "2n"), ("0.001", "2e-09")])
+def test_injection_deck_takes_the_settings(tmp_path, monkeypatch, reltol, tmax):
+    monkeypatch.setenv("SIGNOFF_RELTOL", reltol)
+    monkeypatch.setenv("SIGNOFF_TMAX", tmax)
+    simulator, decks = captured_decks(tmp_path, monkeypatch)
+    with pytest.raises(Stop):
+        extract.injection(simulator, 0.9, 2e-13, 5e-15, 1.8)
+    assert [float(value) for value in parameter_lines(decks[0], "reltol")] == [float(reltol)]
+    assert [float(value) for value in parameter_lines(decks[0], "tmax")] == [2e-9]
+    assert ".options reltol={reltol}" in decks[0]
+    assert ".tran 2n {tend} 0 {tmax}" in decks[0]
+
+
+def test_one_setting_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TMAX", "10n")
+    simulator, decks = captured_decks(tmp_path, monkeypatch)
+    with pytest.raises(Stop):
+        extract.injection(simulator, 0.9, 2e-13, 5e-15, 1.8)
+    assert parameter_lines(decks[0], "reltol") == ["1e-4"]
+    assert [float(value) for value in parameter_lines(decks[0], "tmax")] == [1e-8]
+
+
+def test_transistor_step_takes_the_settings(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RELTOL", "1e-05")
+    simulator, decks = captured_decks(tmp_path, monkeypatch)
+    with pytest.raises(Stop):
+        modelbench.transistor_step(simulator, 1.8, 1e6)
+    assert [float(value) for value in parameter_lines(decks[0], "reltol")] == [1e-5]
+    assert parameter_lines(decks[0], "tmax") == ["{tper/20}"]
