@@ -12,7 +12,8 @@ COLUMNS   = ("time", "vin", "vout", "phi1", "phi2")
 
 @pytest.fixture(autouse=True)
 def clean_environment(monkeypatch):
-    for name in ("SIGNOFF_VDD", "SIGNOFF_FCLK", "SIGNOFF_DIR", "SIGNOFF_RATIO"):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_FCLK", "SIGNOFF_DIR", "SIGNOFF_RATIO", "SIGNOFF_RELTOL",
+                 "SIGNOFF_TMAX"):
         monkeypatch.delenv(name, raising=False)
 
 
@@ -49,10 +50,36 @@ class Clock:
         edges = np.concatenate([self.phase_edges(1), self.phase_edges(2)])
         return np.concatenate([edges - EDGE / 2, edges, edges + EDGE / 2])
 
-    def grid(self, extra=(), points_per_cycle=20):
+    def grid(self, extra=(), points_per_cycle=20, max_step=None):
+        if max_step is not None:
+            return self.uneven_grid(extra, max_step)
         uniform = np.arange(0, self.stop, self.period / points_per_cycle)
         times = np.concatenate([uniform, self.breaks(), np.asarray(extra, dtype=float), [self.stop]])
         return np.unique(times[(times >= 0) & (times <= self.stop)])
+
+    def uneven_grid(self, extra, max_step, fine=0.25e-9, near=5e-9, seed=7):
+        """Time points as ngspice writes them with a maximum step.
+
+        Steps are fine within near of every edge and mostly max_step
+        between edges, with some shorter ones. No point lands on an edge
+        itself, so every crossing is interpolated.
+        """
+        random = np.random.default_rng(seed)
+        edges = np.unique(np.concatenate([self.breaks(), np.asarray(extra, dtype=float), [self.stop]]))
+        times, now = [0.0], 0.0
+        while now < self.stop:
+            following = edges[np.searchsorted(edges, now, side="right"):]
+            preceding = edges[:np.searchsorted(edges, now, side="right")]
+            ahead = following[0] - now if len(following) else np.inf
+            behind = now - preceding[-1] if len(preceding) else np.inf
+            if min(ahead, behind) < near:
+                step = fine * random.uniform(0.4, 1.0)
+            else:
+                step = max_step * random.choice([1.0] * 7 + [0.5])
+                step = max(min(step, ahead - near * random.uniform(0.3, 0.9)), fine)
+            now = min(now + step, self.stop)
+            times.append(now)
+        return np.unique(times)
 
     def phase(self, number, time):
         """Phase voltage with linear edges, high from the start (test mode)."""
@@ -88,15 +115,17 @@ def lagged(time, node, tau):
 # ----------------------------------------------------------------------------
 
 def step_record(path, fclk=1e6, alpha=15.0, levels=(0.3, 0.5), before=40, after=100,
-                lag=0.0, late=0, offset=0.0, inverted=False, share_pole=None, **clock_options):
+                lag=0.0, late=0, offset=0.0, inverted=False, share_pole=None, max_step=None,
+                **clock_options):
     """Charge-sharing staircase after a VIN step at the start of a phi1.
 
     late delays the staircase by whole cycles against the VIN step, lag is
     the buffer time constant and share_pole overrides C2/(C1 + C2).
+    max_step gives the uneven time points of an ngspice run.
     """
     clock = Clock(fclk, before + after, **clock_options)
     step = clock.starts[before]
-    time = clock.grid(extra=[step, step + EDGE])
+    time = clock.grid(extra=[step, step + EDGE], max_step=max_step)
 
     def vin_at(when):
         return np.interp(when, [0, step, step + EDGE, clock.stop], [levels[0], levels[0], levels[1], levels[1]])
@@ -127,7 +156,7 @@ def step_record(path, fclk=1e6, alpha=15.0, levels=(0.3, 0.5), before=40, after=
 
 def tone_record(path, fclk=1e6, levels=(0.3, 0.4), amplitude=0.15, gain=0.998, offset=3e-3,
                 atten_db=30.0, phase=0.7, dc_cycles=30, step_cycles=40, tone_cycles=110,
-                held=False, image_atten_db=None, image_phase=-0.4):
+                held=False, image_atten_db=None, image_phase=-0.4, max_step=None):
     """VIN step then a 0.45 fclk tone, with VOUT set atten_db below gain times VIN.
 
     held makes VOUT a staircase: VIN taken at each fall of PHI1 and held from
@@ -137,7 +166,7 @@ def tone_record(path, fclk=1e6, levels=(0.3, 0.4), amplitude=0.15, gain=0.998, o
     clock = Clock(fclk, dc_cycles + step_cycles + tone_cycles)
     step = clock.starts[dc_cycles]
     start = clock.starts[dc_cycles + step_cycles] + 0.3 * clock.period
-    time = clock.grid(extra=[step, step + EDGE, start], points_per_cycle=40)
+    time = clock.grid(extra=[step, step + EDGE, start], points_per_cycle=40, max_step=max_step)
 
     def dc_at(when):
         return np.interp(when, [0, step, step + EDGE, clock.stop], [levels[0], levels[0], levels[1], levels[1]])
@@ -172,10 +201,10 @@ def tone_record(path, fclk=1e6, levels=(0.3, 0.4), amplitude=0.15, gain=0.998, o
 # ----------------------------------------------------------------------------
 
 def sweep_record(path, fclk=1e6, ratio=0.05, amplitude=0.1, gain_db=-6.0, phase=-0.9,
-                 cycles=302):
+                 cycles=302, max_step=None):
     """A tone from the clock start, with VOUT gain_db below VIN at every sample."""
     clock = Clock(fclk, cycles)
-    time = clock.grid(points_per_cycle=40)
+    time = clock.grid(points_per_cycle=40, max_step=max_step)
     angle = 2 * np.pi * ratio * fclk * (time - clock.release)
     columns = {
         "time": time,

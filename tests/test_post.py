@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kemscfilter import clock, pole, post
+from conftest import Clock
+from kemscfilter import clock, pole, post, tone
 from kemscfilter.waveform import MeasureError, read_waveform
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -231,6 +232,93 @@ def test_sweep_without_ratio(sweep_file):
 def test_sweep_cut_short(sweep_file):
     with pytest.raises(MeasureError, match="cycles of tone"):
         post.measure_sweep(sweep_file(cycles=250), ratio=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Uneven time points
+# ----------------------------------------------------------------------------
+# The long benches run with a maximum step of a twentieth of the clock
+# period, so ngspice writes a few points per microsecond between edges and
+# many at each edge. Each record below is compared with the even record of
+# the same signal.
+
+STEP_LIMITS = {"f3db_hz": ("rel", 2e-4), "f3db_err_pct": ("abs", 0.02), "offset_mv": ("abs", 1e-3),
+               "alpha": ("rel", 4e-4), "gap_ns": ("abs", 1e-3), "dead_ns": ("abs", 1e-3)}
+TONE_LIMITS = {"dc_gain": ("rel", 1e-6), "atten_db": ("abs", 0.01), "vout_atten_db": ("abs", 0.01),
+               "image_atten_db": ("abs", 0.01)}
+SWEEP_LIMITS = {"ftone_hz": ("rel", 1e-6), "gain_db": ("abs", 0.01)}
+
+
+def assert_same_figures(uneven, even, limits):
+    assert set(uneven) == set(even) == set(limits)
+    for name, (kind, amount) in limits.items():
+        if kind == "rel":
+            assert uneven[name] == pytest.approx(even[name], rel=amount), name
+        else:
+            assert uneven[name] == pytest.approx(even[name], abs=amount), name
+
+
+def test_uneven_record_is_sparse_between_edges():
+    record = Clock(1e6, 30)
+    time = record.grid(max_step=50e-9)
+    spacing = np.diff(time)
+    assert spacing.max() == pytest.approx(50e-9, rel=1e-9)
+    assert spacing.min() < 0.25e-9
+    quiet = (time > record.starts[10] + 100e-9) & (time < record.phi1_fall[10] - 100e-9)
+    assert 5 < np.count_nonzero(quiet) < 15
+    assert not np.any(np.isin(record.phi1_fall, time))
+
+
+@pytest.mark.parametrize("options", [
+    {},
+    {"offset": 5e-3},
+    {"levels": (0.5, 0.3)},
+    {"alpha": 7.5},
+    {"fclk": 2e6, "lag": 160e-9, "late": 1},
+    {"gaps12": np.where(np.arange(140) == 90, 9e-9, 5e-9)},
+], ids=["drawn", "offset", "step-down", "half-ratio", "lagged-late", "long-gap"])
+def test_uneven_step_record(step_file, options):
+    fclk = options.get("fclk", 1e6)
+    even = post.measure_step(step_file("even.dat", **options), fclk=fclk)
+    uneven = post.measure_step(step_file("uneven.dat", max_step=0.05 / fclk, **options), fclk=fclk)
+    assert_same_figures(uneven, even, STEP_LIMITS)
+
+
+@pytest.mark.parametrize("options", [
+    {"held": True},
+    {"image_atten_db": 45.0},
+    {"held": True, "atten_db": 30 - 20 * np.log10(2)},
+], ids=["held", "image", "held-doubled"])
+def test_uneven_tone_record(tone_file, options):
+    even = post.measure_tone(tone_file("even.dat", **options))
+    uneven = post.measure_tone(tone_file("uneven.dat", max_step=50e-9, **options))
+    assert_same_figures(uneven, even, TONE_LIMITS)
+
+
+def test_straight_lines_read_the_held_tone_low(tone_file):
+    # The reason for the cubic: linear interpolation of VIN between points
+    # 50 ns apart misses the held tone's tolerance.
+    path = tone_file("uneven.dat", held=True, max_step=50e-9)
+    figures = post.measure_tone(path)
+    data = read_waveform(path, post.COLUMNS)
+    ends = clock.ends_of_phi1(data["time"], data["phi1"], clock.threshold(data["phi1"]))
+    start = ends[np.searchsorted(ends, 5e-6 + 70.3e-6) + post.TONE_SETTLE]
+    stop = start + post.TONE_SAMPLES * 1e-6
+    grid = start + (stop - start) * np.arange(8000) / 8000
+    straight = abs(tone.single_bin(np.interp(grid, data["time"], data["vin"]), 9 / 8000))
+    cubic = abs(tone.waveform_bin(data["time"], data["vin"], start, stop, 9, 8000))
+    assert abs(20 * np.log10(cubic / 0.15)) < 0.002
+    assert 20 * np.log10(0.15 / straight) > 0.01
+    assert figures["vout_atten_db"] == pytest.approx(30 + hold_droop_db(0.45), abs=0.01)
+
+
+@pytest.mark.parametrize("ratio, gain_db", [(0.005, -0.4), (0.05, -14.0), (0.45, -29.7)])
+def test_uneven_sweep_record(sweep_file, ratio, gain_db):
+    even = post.measure_sweep(sweep_file("even.dat", ratio=ratio, gain_db=gain_db), ratio=ratio)
+    uneven = post.measure_sweep(sweep_file("uneven.dat", ratio=ratio, gain_db=gain_db, max_step=50e-9),
+                                ratio=ratio)
+    assert_same_figures(uneven, even, SWEEP_LIMITS)
+    assert uneven["gain_db"] == pytest.approx(gain_db, abs=0.01)
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from kemscfilter.tone import single_bin
+from kemscfilter.tone import single_bin, waveform_bin
 from kemscfilter.waveform import MeasureError
 
 
@@ -27,3 +27,38 @@ def test_sine_reads_quarter_turn_late():
 def test_partial_bin_is_rejected():
     with pytest.raises(MeasureError, match="DFT bin"):
         single_bin(np.zeros(21), 0.45)
+
+
+# ----------------------------------------------------------------------------
+# Whole waveform
+# ----------------------------------------------------------------------------
+
+def sparse_sine(step, amplitude=0.15, cycles=0.45e6):
+    time = np.arange(0, 30e-6 + step, step)
+    return time, 0.4 + amplitude * np.sin(2 * np.pi * cycles * time)
+
+
+def test_waveform_bin_on_50ns_points():
+    time, signal = sparse_sine(50e-9)
+    value = waveform_bin(time, signal, 2e-6, 22e-6, 9, 8000)
+    assert abs(value) == pytest.approx(0.15, rel=2e-4)
+
+
+def test_waveform_bin_with_a_repeated_point():
+    time, signal = sparse_sine(50e-9)
+    time = np.insert(time, 200, time[200])
+    signal = np.insert(signal, 200, signal[200])
+    value = waveform_bin(time, signal, 2e-6, 22e-6, 9, 8000)
+    assert abs(value) == pytest.approx(0.15, rel=2e-4)
+
+
+def test_waveform_bin_of_a_doubled_sine():
+    time, signal = sparse_sine(50e-9, amplitude=0.3)
+    value = waveform_bin(time, signal, 2e-6, 22e-6, 9, 8000)
+    assert abs(value) == pytest.approx(0.3, rel=2e-4)
+
+
+def test_waveform_window_outside_the_record():
+    time, signal = sparse_sine(50e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        waveform_bin(time, signal, 20e-6, 40e-6, 9, 8000)
