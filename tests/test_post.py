@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import Clock
+from conftest import Clock, step_record
 from kemscfilter import clock, pole, post, tone
 from kemscfilter.waveform import MeasureError, read_waveform
 
@@ -353,6 +353,20 @@ def test_command_line_core_reads_its_own_record(step_file):
     assert result.returncode == 0, result.stdout
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(values["alpha"]) == pytest.approx(7.5, rel=1e-6)
+
+
+def test_command_line_core_uneven_record(tmp_path):
+    (tmp_path / "uneven").mkdir()
+    even = step_record(tmp_path / "core.dat", alpha=7.5)
+    uneven = step_record(tmp_path / "uneven" / "core.dat", alpha=7.5, max_step=50e-9)
+    figures = []
+    for path in (even, uneven):
+        result = run("core", path.parent, SIGNOFF_VDD="1.8", SIGNOFF_FCLK="1000000.0")
+        assert result.returncode == 0, result.stdout
+        figures.append({name: float(value) for name, value in
+                        (line.split(" = ") for line in result.stdout.splitlines())})
+    assert_same_figures(figures[1], figures[0], STEP_LIMITS)
+    assert figures[1]["alpha"] == pytest.approx(7.5, rel=4e-4)
 
 
 def test_command_line_core_without_record(step_file):
