@@ -190,8 +190,10 @@ crossings: netlist layout
 
 # Long benches at the settings that they had before (reltol 1e-3, a 2 ns
 # step), at the decks' own and at a reference (reltol 1e-5, 2 ns): tt, and
-# step also at ss and ff. thd reaches the injection deck of the model.
-ACCURACY_LONG      := step tone testmode supply pd wake clkstop thd
+# step and pd also at ss and ff. thd reaches the injection deck of the
+# model. pd runs at its rows' own corners, because at tt the ff row's
+# 3 uA limit makes signoff read a 2 nA current as printed in the wrong unit.
+ACCURACY_LONG      := tone testmode supply wake clkstop thd
 ACCURACY_OLD       := --at reltol=1e-3 --at tmax=2n
 ACCURACY_REFERENCE := --at reltol=1e-5 --at tmax=2n
 ACCURACY_GROUPS    := tt corners sweep core
@@ -207,7 +209,7 @@ accuracy: netlist layout
 	    esac; \
 	    out=build/runs/accuracy.$$setting; \
 	    $(call simulate,signoff/kemscfilter.toml $(ACCURACY_LONG) --corner tt --samples 0 --at fclk=1e6 $$at --out $$out.tt -j 3) || exit 1; \
-	    $(call simulate,signoff/kemscfilter.toml step --corner ss$(,)ff --samples 0 --at fclk=1e6 $$at --out $$out.corners -j 2) || exit 1; \
+	    $(call simulate,signoff/kemscfilter.toml step pd --samples 0 --at fclk=1e6 $$at --out $$out.corners -j 3) || exit 1; \
 	    $(call simulate,signoff/kemscfilter.toml sweep --corner tt --at ratio=0.05 $$at --out $$out.sweep -j 1) || exit 1; \
 	    $(call simulate,signoff/kemscfilter_core.toml core --corner tt $$at --out $$out.core -j 1) || exit 1; \
 	  done; \
