@@ -24,8 +24,12 @@ vsig vsig 0 {vin}
 * ----------------------------------------------------------------------------
 * Tolerance and maximum step
 * ----------------------------------------------------------------------------
-.param reltol = 1e-4
-.param tmax   = {tper/20}
+* Tighter than the other long decks, because the power-down current at tt
+* and ss is a few nA or less with CLK still running. With reltol 1e-4 and a
+* 50 ns step it reads 1.5 % (tt) and 21 % (ss) below the reference at 1e-5
+* and 2 ns.
+.param reltol = 1e-5
+.param tmax   = 4n
 .options reltol={reltol}
 .tran 2n {tend} 0 {tmax}
 

@@ -58,8 +58,12 @@ cload5 x5 0 {cload}
 * ----------------------------------------------------------------------------
 * Tolerance and maximum step
 * ----------------------------------------------------------------------------
-.param reltol = 1e-4
-.param tmax   = {tper/20}
+* The reference settings, because the model's THD rests on the curvature of
+* the injected charge against VIN and moves 8 dB between reltol 1e-4 and
+* 1e-5. It moves 2.8 dB more at 1e-6, far below the stretch limit. The deck
+* costs about 9 s of CPU at these settings.
+.param reltol = 1e-5
+.param tmax   = 2n
 .options reltol={reltol}
 .tran 2n {tend} 0 {tmax}
 
