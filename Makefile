@@ -197,11 +197,19 @@ ACCURACY_LONG      := tone testmode supply wake clkstop thd
 ACCURACY_OLD       := --at reltol=1e-3 --at tmax=2n
 ACCURACY_REFERENCE := --at reltol=1e-5 --at tmax=2n
 ACCURACY_GROUPS    := tt corners sweep core
+ACCURACY_DECKS     := $(addprefix benches/,$(addsuffix .sp,step tone testmode supply pd wake clkstop sweep core) model/injection.sp)
+# After a deck is tightened, ACCURACY_SETTINGS=new reruns its own settings
+# alone against the old and reference runs kept in build/runs, which do not
+# read the decks' defaults. Each setting's runs keep the revision that made them.
+ACCURACY_SETTINGS  ?= old new reference
 accuracy: netlist layout
 	$(call record, \
 	  echo "Leaves extracted$(,) top routes estimated (kemscfilter.toml); the core extracted with the buffer and bias from their schematics (kemscfilter_core.toml)."; \
 	  echo "Settings: old $(ACCURACY_OLD)$(,) new the decks' own$(,) reference $(ACCURACY_REFERENCE)."; \
-	  for setting in old new reference; do \
+	  echo "Simulated by this make: $(ACCURACY_SETTINGS)."; \
+	  echo "The decks' own:"; \
+	  grep -H -E '^\.param (reltol|tmax) ' $(ACCURACY_DECKS) | sed 's/  */ /g; s/^/  /'; \
+	  for setting in $(ACCURACY_SETTINGS); do \
 	    case $$setting in \
 	      (old) at="$(ACCURACY_OLD)" ;; \
 	      (new) at="" ;; \
@@ -212,6 +220,11 @@ accuracy: netlist layout
 	    $(call simulate,signoff/kemscfilter.toml step pd --samples 0 --at fclk=1e6 $$at --out $$out.corners -j 3) || exit 1; \
 	    $(call simulate,signoff/kemscfilter.toml sweep --corner tt --at ratio=0.05 $$at --out $$out.sweep -j 1) || exit 1; \
 	    $(call simulate,signoff/kemscfilter_core.toml core --corner tt $$at --out $$out.core -j 1) || exit 1; \
+	    echo $(REVISION) > $$out.revision; \
+	  done; \
+	  for setting in old new reference; do \
+	    revision=$$(cat build/runs/accuracy.$$setting.revision) || exit 1; \
+	    echo "$$setting runs made at revision $$revision"; \
 	  done; \
 	  for group in $(ACCURACY_GROUPS); do \
 	    runs="build/runs/accuracy.old.$$group build/runs/accuracy.new.$$group build/runs/accuracy.reference.$$group"; \
