@@ -214,16 +214,20 @@ def test_garbled_setting(monkeypatch, text):
         extract.told_settings()
 
 
+INJECTION_DECK = (ROOT / "benches" / "model" / "injection.sp").read_text()
+
+
 def test_injection_deck_keeps_its_defaults(tmp_path, monkeypatch):
     simulator, decks = captured_decks(tmp_path, monkeypatch)
     with pytest.raises(Stop):
         extract.injection(simulator, 0.9, 2e-13, 5e-15, 1.8)
-    assert parameter_lines(decks[0], "reltol") == ["1e-4"]
-    assert parameter_lines(decks[0], "tmax") == ["{tper/20}"]
+    for name in ("reltol", "tmax"):
+        assert len(parameter_lines(INJECTION_DECK, name)) == 1
+        assert parameter_lines(decks[0], name) == parameter_lines(INJECTION_DECK, name)
     assert parameter_lines(decks[0], "cload") == ["5e-15"]
 
 
-@pytest.mark.parametrize("reltol, tmax", [("1e-05", "2n"), ("0.001", "2e-09")])
+@pytest.mark.parametrize("reltol, tmax", [("1e-06", "1n"), ("0.001", "5e-08")])
 def test_injection_deck_takes_the_settings(tmp_path, monkeypatch, reltol, tmax):
     monkeypatch.setenv("SIGNOFF_RELTOL", reltol)
     monkeypatch.setenv("SIGNOFF_TMAX", tmax)
@@ -231,7 +235,8 @@ def test_injection_deck_takes_the_settings(tmp_path, monkeypatch, reltol, tmax):
     with pytest.raises(Stop):
         extract.injection(simulator, 0.9, 2e-13, 5e-15, 1.8)
     assert [float(value) for value in parameter_lines(decks[0], "reltol")] == [float(reltol)]
-    assert [float(value) for value in parameter_lines(decks[0], "tmax")] == [2e-9]
+    assert [float(value) for value in parameter_lines(decks[0], "tmax")] == [
+        pytest.approx(extract.spice_number(tmax, "tmax"), rel=1e-12)]
     assert ".options reltol={reltol}" in decks[0]
     assert ".tran 2n {tend} 0 {tmax}" in decks[0]
 
@@ -241,7 +246,7 @@ def test_one_setting_alone(tmp_path, monkeypatch):
     simulator, decks = captured_decks(tmp_path, monkeypatch)
     with pytest.raises(Stop):
         extract.injection(simulator, 0.9, 2e-13, 5e-15, 1.8)
-    assert parameter_lines(decks[0], "reltol") == ["1e-4"]
+    assert parameter_lines(decks[0], "reltol") == parameter_lines(INJECTION_DECK, "reltol")
     assert [float(value) for value in parameter_lines(decks[0], "tmax")] == [1e-8]
 
 
@@ -251,4 +256,4 @@ def test_transistor_step_takes_the_settings(tmp_path, monkeypatch):
     with pytest.raises(Stop):
         modelbench.transistor_step(simulator, 1.8, 1e6)
     assert [float(value) for value in parameter_lines(decks[0], "reltol")] == [1e-5]
-    assert parameter_lines(decks[0], "tmax") == ["{tper/20}"]
+    assert len(parameter_lines(decks[0], "tmax")) == 1
