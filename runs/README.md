@@ -32,7 +32,8 @@ schematic.
   crossings and fault_model.
 - Every leaf extracted, with the EN pin and the drawn clock generator with
   its wake delay (the revision on each file's first line): signoff_runs,
-  routes, model, ibias and clkstop.
+  routes, model, ibias, clkstop and accuracy (whose core bench runs the
+  extracted core with the buffer and bias from their schematics).
 - The clock generator with EN alone, at the revision in its first line:
   clkgen_pd (its command lines with `--schematic` run the schematic, the
   others the extracted cell) and en_edges (extracted cell).
@@ -42,3 +43,21 @@ schematic.
 signoff_runs.txt holds the verbose output of `signoff run` on every
 configuration, with the wall and CPU time of each, and is the source of the
 figures in the datasheet.
+
+accuracy.txt holds the long benches at three simulator settings: the old
+ones (reltol = 1e-3 and a 2 ns maximum step, which `.tran 2n` gave before
+the decks set their own), the decks' own (listed at the top of the file)
+and a reference (reltol = 1e-5 and 2 ns). Every bench runs at tt, step and
+pd at ss and ff as well, and thd carries the model's injection deck. Each
+figure is given at the three settings with the new figure less the
+reference, its tolerance and the verdict, and cpu_s is ngspice's CPU time
+of the run. The first full run (revision 3d7f5ca, every deck at
+reltol = 1e-4 and tper/20) missed three tolerances: step's clocked offset
+at ff (0.026 mV from the reference), pd's power-down current (1.5 % low at
+tt and 21 % at ss) and thd_db (7.8 dB). The step deck now runs at reltol = 5e-5, pd at 1e-5
+with a 4 ns step and the injection deck at the reference settings, and the
+new runs were repeated with `make accuracy ACCURACY_SETTINGS=new` against
+the old and reference runs of the first, which do not read the decks'
+defaults. Note that thd_db is not settled at the reference either: one thd
+run at reltol = 1e-6 and 2 ns, made with signoff sim outside the record,
+gave -105.6 dB against -102.8 dB, both far below the -60 dB stretch limit.
