@@ -34,8 +34,8 @@ schematic.
 - Every leaf extracted, before the EN pin (revision 53099f6): curves,
   crossings and fault_model.
 - Every leaf extracted, with the EN pin and the drawn clock generator with
-  its wake delay (the revision on each file's first line): signoff_runs,
-  model and clkstop.
+  its wake delay (the revision on each file's first line): model and
+  clkstop.
 - Every leaf extracted, with the power-on hold in the clock generator and
   the phase route estimates at 20 fF: signoff_runs, routes, ibias,
   accuracy (whose core bench runs the extracted core with the buffer and
