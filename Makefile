@@ -257,7 +257,7 @@ startup: netlist layout
 	  $(call simulate,benches/crossings.toml startup --corner ff_cold$(,)ss_hot --at case=1$(,)2$(,)3 --samples 0 --out build/runs/startup -j 2))
 
 # every configuration whole, with each item and the time of each run
-signoff_runs: netlist layout
+signoff_runs: netlist layout build/views/kemscfilter.lef
 	$(call record, for config in $(CONFIGS); do \
 	  echo "$$ signoff run $$config -v"; \
 	  bash -c 'TIMEFORMAT="== $$0: %R s wall$(,) %U s user CPU$(,) %S s system CPU"; \
