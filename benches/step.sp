@@ -21,11 +21,11 @@ vsig vsig 0 pwl(0 0.3 {tstep} 0.3 {tstep + 2n} 0.5)
 * ----------------------------------------------------------------------------
 * Tolerance and maximum step
 * ----------------------------------------------------------------------------
-* reltol is 5e-5, not the 1e-4 of the other long decks, because at 1e-4 the
-* clocked offset at ff lands 0.026 mV from the reference run at 1e-5. The
-* error comes from reltol, not from the maximum step, and 5e-5 costs about
-* the same CPU time as 1e-4.
-.param reltol = 5e-5
+* reltol is 7e-5, not the 1e-4 of the other long decks, because at 1e-4 the
+* clocked offset at ff lands 0.021 mV from the reference run at 1e-5 and a
+* 25 ns step does not move it. At 7e-5 it lands 0.013 mV away for about
+* 10 % more CPU time, against about 30 % more at 5e-5.
+.param reltol = 7e-5
 .param tmax   = {tper/20}
 .options reltol={reltol}
 .tran 2n {tend} 0 {tmax}

@@ -28,8 +28,11 @@ vsig vsig 0 {vin}
 * ----------------------------------------------------------------------------
 * Tolerance and maximum step
 * ----------------------------------------------------------------------------
+* A maximum step of tper/50, because VBP is still moving fast 1 us after EN
+* rises and a line through points 50 ns apart reads vbp_1us_mv 0.027 mV
+* below the reference at reltol 1e-5 and 2 ns (0.011 mV at 20 ns).
 .param reltol = 1e-4
-.param tmax   = {tper/20}
+.param tmax   = {tper/50}
 .options reltol={reltol}
 .tran 2n {tend} 0 {tmax}
 

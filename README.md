@@ -166,6 +166,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | ctop_dummy_removed | runs/ctop_dummy_removed.txt | testmode on a copy whose S2 has no CTOP dummy |
 | clkgen_pd | runs/clkgen_pd.txt | the clock generator's VDD current with EN = 0 and its wake delay at the corners and crossings, schematic and extracted |
 | en_edges | runs/en_edges.txt | EN falling and rising at eight points of a clock period, TM low and high, ff 1.98 V -40 C, extracted clock generator |
+| accuracy | runs/accuracy.txt | every long bench at tt, and step and pd at every corner, at the old settings (reltol 1e-3, 2 ns), the decks' own and a reference (reltol 1e-5, 2 ns), figure by figure with the CPU time of each run |
 | startup | runs/startup.txt | a 10 us supply ramp with EN tied high, with EN and TM tied high, and with EN rising 20 us later, at ff 1.98 V -40 C and ss 1.62 V 125 C |
 
 ## 5 Benches
@@ -185,6 +186,7 @@ loads VOUT with 10 pF.
 | pd | idd_pd_ua, vout_pd_mv | idd_pd, idd_pd_ff, vout_pd |
 | wake | wake_us, and as design figures release_us (EN rising to the phase release) and VBP's error against its final value at the release and 1 us after EN (vbp_release_mv, vbp_1us_mv) | wake_us |
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
+| startup | for EN tied high, EN and TM tied high, or EN rising 20 us after a 10 us supply ramp: the phase release, smallest gap, shortest phase pulse and the time until VOUT stays within 1 mV of VIN (from `kemscfilter.startup`) | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
 | clkgen_pd | idd_pd_ua with EN = 0 and CLK running, wake_us and its RC part rc_us, hold and power-down levels | none (design run) |
 | en_edge | hold_ns, wake_us, gap and overlap of each of the first four cycles after the release, pulse_ns (from `kemscfilter.edges`) | none (design run) |
@@ -204,6 +206,24 @@ waveform that each deck writes. The command benches run
 `benches/model/` through the netlists that signoff gives and then runs the
 model (`kemscfilter/model.py`). Their tests are in `tests/`.
 
+### Simulation settings
+
+Each long transient sets its own tolerance and maximum step as the deck
+parameters reltol and tmax. They are set in the decks and not in the
+configurations' [spice] options, because [spice] reaches every simulation,
+the edge benches included, and a deck parameter lets `make accuracy` rerun
+one bench at other settings with `--at`. The default is reltol = 1e-4 and
+a maximum step of a twentieth of the clock period, because ngspice
+otherwise caps the step at the 2 ns print step. Four decks run tighter,
+each because runs/accuracy.txt put it outside its tolerance at the default:
+step at reltol = 7e-5 (the clocked offset at ff), wake with a maximum step
+of a fiftieth of the clock period (VBP's error 1 us after EN), pd at 1e-5
+with a 4 ns step (currents of a few nA at tt and ss) and the model's
+injection deck at 1e-5 with a 2 ns step (the model's THD). The benches that resolve single
+edges (clkgen, clkgen_pd, en_edge, corecap, bufcap) keep their fine steps,
+and startup runs at reltol = 1e-4 with a 1 ns step so that it sees a runt
+phase pulse.
+
 ## 6 Layout
 
 Each cell is drawn by one Magic Tcl script in `layout/`, run in batch mode
@@ -218,7 +238,7 @@ pictures`).
 | kemscfilter_core | 149.9 x 78.9 | 6 x 10 MIM units with the C1 pair on the diagonal at the centre and a dummy ring; the switch row as one shared-diffusion chain under the array's long edge, CTOP straight down the column gap that the C1 pair faces |
 | kemscfilter_buffer | 124.0 x 56.6 | PMOS row with the input pair ABBA between the current sources, NMOS row with the mirror load ABBA under it and the second stage to the east, five Cc units across the top, EN inverter to the west and the power-down pull-downs beside OUT's strap and east of M6 |
 | kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row, the pass switch in an n-well of its own and the other power-down devices under CF; abuts the buffer's west edge, EN and VBP meeting by abutment |
-| kemscfilter_clkgen | 214.7 x 26.0 | one row of 77 devices on met2 rails with a seven-track met2 channel above, and west of the row the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) and the power-on hold (a 22 x 10 um gate capacitor and three upright pfets in one n-well) |
+| kemscfilter_clkgen | 214.8 x 26.2 | one row of 77 devices on met2 rails with a seven-track met2 channel above, and west of the row the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) and the power-on hold (a 22 x 10 um gate capacitor and three upright pfets in one n-well) |
 | kemscfilter | 225.7 x 168.5 | clock generator under the core with a routing channel, the core above its wake RC, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side, EN up between the trunks and the clock generator to the bias |
 
 ![drawn top cell](doc/kemscfilter.png)
