@@ -1,14 +1,12 @@
 # ============================================================================
 # edges.py  phase hold, release, gaps and pulses around the EN edges
 # ============================================================================
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from kemscfilter import clock
-from kemscfilter.post import Parser, environment_value, one_line
+from kemscfilter.post import Parser, environment_value, print_figures, run_folder
 from kemscfilter.waveform import MeasureError, read_waveform
 
 COLUMNS = ("time", "en", "phi1", "phi2")
@@ -156,26 +154,7 @@ def main(argv=None):
                     description="Print the figures of an en_edge bench run.")
     parser.add_argument("--dir", help="run folder holding en_edge.dat (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
-
-    try:
-        folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
-        with np.errstate(all="ignore"):
-            figures = measure_edges(Path(folder) / "en_edge.dat", environment_value("SIGNOFF_VDD"))
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not a finite number")
-    except MeasureError as error:
-        print(f"Error: {one_line(error)}")
-        return 1
-    except Exception as error:
-        print(f"Error: en_edge measurement failed ({type(error).__name__}: {one_line(error)})")
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return print_figures("en_edge", lambda: measure_edges(run_folder(arguments.dir) / "en_edge.dat", environment_value("SIGNOFF_VDD")))
 
 
 if __name__ == "__main__":

@@ -245,6 +245,37 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
+def run_folder(given):
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def print_figures(label, measure):
+    """Print the figures of measure() as name = value, or one error line.
+
+    Faults of the script itself are caught too, so that a failed run never
+    shows a traceback in place of the one error line.
+    """
+    try:
+        with np.errstate(all="ignore"):
+            figures = measure()
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number")
+    except MeasureError as error:
+        print(f"Error: {one_line(error)}")
+        return 1
+    except Exception as error:
+        print(f"Error: {label} measurement failed ({type(error).__name__}: {one_line(error)})")
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m kemscfilter.post",
                     description="Print the figures of a step, core, tone or sweep bench run.")
@@ -254,11 +285,8 @@ def main(argv=None):
                         help="step and core: sample at the end of this phase (default 1)")
     arguments = parser.parse_args(argv)
 
-    try:
-        folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
-        path = Path(folder) / f"{arguments.bench}.dat"
+    def measure():
+        path = run_folder(arguments.dir) / f"{arguments.bench}.dat"
         vdd = environment_value("SIGNOFF_VDD")
         fclk = environment_value("SIGNOFF_FCLK")
         if arguments.bench == "tone":
@@ -267,24 +295,9 @@ def main(argv=None):
             options = {"ratio": environment_value("SIGNOFF_RATIO")}
         else:
             options = {"phase": arguments.phase}
-        with np.errstate(all="ignore"):
-            figures = MEASURES[arguments.bench](path, vdd, fclk, **options)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not a finite number")
-    except MeasureError as error:
-        print(f"Error: {one_line(error)}")
-        return 1
-    # Catch faults of the script itself too, so that a failed run never shows
-    # a traceback in place of the one error line.
-    except Exception as error:
-        print(f"Error: {arguments.bench} measurement failed "
-              f"({type(error).__name__}: {one_line(error)})")
-        return 1
+        return MEASURES[arguments.bench](path, vdd, fclk, **options)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return print_figures(arguments.bench, measure)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 # ============================================================================
 # startup.py  phases and VOUT after a supply ramp
 # ============================================================================
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from kemscfilter import edges
-from kemscfilter.post import Parser, one_line
+from kemscfilter.post import Parser, print_figures, run_folder
 from kemscfilter.waveform import MeasureError, read_waveform
 
 COLUMNS   = ("time", "vdd", "xdut.phi1", "xdut.phi2", "vout", "vsig")
@@ -107,26 +105,7 @@ def main(argv=None):
                     description="Print the figures of a startup bench run.")
     parser.add_argument("--dir", help="run folder holding startup.dat (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
-
-    try:
-        folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
-        with np.errstate(all="ignore"):
-            figures = measure_startup(Path(folder) / "startup.dat")
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not a finite number")
-    except MeasureError as error:
-        print(f"Error: {one_line(error)}")
-        return 1
-    except Exception as error:
-        print(f"Error: startup measurement failed ({type(error).__name__}: {one_line(error)})")
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return print_figures("startup", lambda: measure_startup(run_folder(arguments.dir) / "startup.dat"))
 
 
 if __name__ == "__main__":
