@@ -10,11 +10,6 @@ those edits were, as read back from git against the later commits:
 - 20e086c+changes (bufcap, core_extracted, faults, twophase): the junction
   bench and its [[bench]] entry, and a comment in benches/core.sp, all
   committed in 3855e7b; no circuit or layout edit.
-- 06d046c+changes (routes): the top cell's layout script
-  layout/kemscfilter.tcl, committed in the next revision ac7f524 with the
-  record (core raised over the clock generator's wake RC, phase routes run
-  west, EN routed to the clock generator and up to the bias); no circuit,
-  leaf layout or bench edit.
 
 The netlists differ between the files, as the cells were drawn one after
 another. A command line with `--schematic` ran every cell from its
@@ -63,13 +58,25 @@ and a reference (reltol = 1e-5 and 2 ns). Every bench runs at tt, step and
 pd at ss and ff as well, and thd carries the model's injection deck. Each
 figure is given at the three settings with the new figure less the
 reference, its tolerance and the verdict, and cpu_s is ngspice's CPU time
-of the run. The first full run (revision 3d7f5ca, every deck at
-reltol = 1e-4 and tper/20) missed three tolerances: step's clocked offset
-at ff (0.026 mV from the reference), pd's power-down current (1.5 % low at
-tt and 21 % at ss) and thd_db (7.8 dB). The step deck now runs at reltol = 5e-5, pd at 1e-5
-with a 4 ns step and the injection deck at the reference settings, and the
-new runs were repeated with `make accuracy ACCURACY_SETTINGS=new` against
-the old and reference runs of the first, which do not read the decks'
-defaults. Note that thd_db is not settled at the reference either: one thd
+of the run. The first full run (revision 3d7f5ca, before the power-on
+hold, every deck at reltol = 1e-4 and tper/20) missed three tolerances:
+step's clocked offset at ff (0.026 mV from the reference), pd's power-down
+current (1.5 % low at tt and 21 % at ss) and thd_db (7.8 dB). The step
+deck was then set to reltol = 5e-5, pd to 1e-5 with a 4 ns step and the
+injection deck to the reference settings. The full record was made again at ca7ac06, on the
+design with the power-on hold, and there the wake bench's vbp_1us_mv
+missed by 0.027 mV. The step deck was then moved to reltol = 7e-5, which costs about 20 % less
+CPU time than 5e-5 (single
+runs at ff outside the record gave the offset 0.021 mV from the reference
+at 1e-4, whether the step was 50 or 25 ns, and 0.013 mV at 7e-5) and the
+wake deck to a maximum step of tper/50. The new runs in the file were
+repeated at cf182f5 with `make accuracy ACCURACY_SETTINGS=new`, against
+the old and reference runs of ca7ac06, which have the same netlists and do
+not read the decks' defaults. The three settings ran while other
+simulations shared the eight cores, the old and reference runs under a
+heavier load than the new ones, so cpu_s compares only roughly. Three step
+runs at tt made side by side on an otherwise idle machine, outside the
+record, took 119 s at the old settings, 67 s at reltol = 1e-4 and 85 s at
+5e-5, and three at ff took 64 s at 1e-4 and 70 s at 7e-5. Note that thd_db is not settled at the reference either: one thd
 run at reltol = 1e-6 and 2 ns, made with signoff sim outside the record,
 gave -105.6 dB against -102.8 dB, both far below the -60 dB stretch limit.
