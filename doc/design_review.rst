@@ -248,7 +248,7 @@ signoff/kemscfilter_clkgen.toml, and are not in the locked limits.
        the clock generator's row do not reach.
      - A row of the project's own on the clock generator at ff and -40 C,
        at least 3 ns.
-     - Row clkgen_gap_cold, clock generator extracted: 4.18 ns (runs/signoff_runs.txt).
+     - Row clkgen_gap_cold, clock generator extracted: 4.22 ns (runs/signoff_runs.txt).
    * - DR17
      - low
      - The comment beside the second stage gave it 16 times the load's
@@ -258,14 +258,14 @@ signoff/kemscfilter_clkgen.toml, and are not in the locked limits.
        densities. The first stage's gain of 50 to 65 divides the
        STAGE1 - MIRROR shift of -11.4 to +3.3 mV that this leaves.
      - ``make margin`` prints that shift (runs/margin.txt, schematic).
-       Row tm_offset, leaves extracted: at most +0.20 mV (ff).
+       Row tm_offset, leaves extracted: at most +0.64 mV (ff).
    * - DR18
      - low
      - With CLK stopped, junction leakage moves X: VOUT drifts by about
        13 mV/ms at ff, 125 C.
      - The datasheet (section 6) gives the drift, the minimum clock of
        0.25 MHz and EN low as the way to park the filter.
-     - ``make clkstop`` (runs/clkstop.txt, leaves extracted): -0.72 mV/ms
+     - ``make clkstop`` (runs/clkstop.txt, leaves extracted): -0.71 mV/ms
        at tt and -13.2 mV/ms at ff with PHI2 held (CLK low), -0.25 and
        -4.59 mV/ms with PHI1 held (CLK high).
    * - DR19
@@ -292,9 +292,10 @@ signoff/kemscfilter_clkgen.toml, and are not in the locked limits.
      - low
      - Only an IBIAS of exactly 5 uA was simulated.
      - A run at 4 and 6 uA at every corner; the datasheet gives the range.
-     - ``make ibias`` (runs/ibias.txt, leaves extracted): f-3dB +0.77 to
-       +0.96 %, tm_diff at most 0.28 mV, phase margin at least 78.3 deg,
-       supply 48.1 and 70.6 uA at tt.
+     - ``make ibias`` (runs/ibias.txt, leaves extracted): f-3dB +0.75 to
+       +0.99 %, tm_diff at most 0.64 mV at 0.4 V, phase margin at least
+       78.3 deg, supply 48.1 and 70.6 uA at tt. DR29 adds the rows run
+       there since.
    * - DR22
      - high
      - Cutting only the diode's path in power-down leaves RB joining the
@@ -311,6 +312,100 @@ signoff/kemscfilter_clkgen.toml, and are not in the locked limits.
        kick a floating X by 1 to 2 mV, which decays over about ten cycles.
      - The phases stay closed for an RC wake delay after EN rises, and the
        release waits for the next CLK rise, as TM's release does.
-     - Row wake_us, leaves extracted: 1.20 to 1.63 us. The same bench at the ff, 1.62 V, 125 C crossing is in runs/en_edges.txt. ``make en_edges``
+     - Row wake_us, leaves extracted: 1.39 to 1.64 us. The same bench at the ff, 1.62 V, 125 C crossing gives 1.26 us (runs/en_edges.txt). ``make en_edges``
        (runs/en_edges.txt): EN at eight points of a clock period at ff,
-       1.98 V, -40 C: no overlap, smallest gap 4.17 ns, shortest phase pulse 496 ns, and with TM high the phases stay closed throughout.
+       1.98 V, -40 C: no overlap, smallest gap 4.21 ns, shortest phase pulse 496 ns, and with TM high the phases stay closed throughout.
+
+3 Findings on power-down and the simulation settings
+====================================================
+
+With power-down built and every configuration at SIGNOFF PASS, the new
+clock generator, bias and buffer circuits, their benches, records and
+documents were reviewed again (DR27 to DR30), and the simulation settings
+of the long benches were measured against tighter tolerances (DR26). The
+figures below come from the runs named beside them, with every leaf
+extracted unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR26
+     - medium
+     - The long benches ran at ngspice's default reltol of 1e-3 with
+       ``.tran 2n``, which also capped the step at 2 ns. On the step bench
+       at tt f-3dB read +0.906 % and the clocked offset -0.106 mV, against
+       +0.869 % and -0.255 mV at reltol 1e-5, and each step run cost about
+       120 s of CPU.
+     - Every long deck sets reltol = 1e-4 and a maximum step of a twentieth
+       of the clock period as deck parameters. Step runs at reltol 5e-5,
+       pd at 1e-5 with a 4 ns step and the model's injection deck at 1e-5
+       with a 2 ns step, because each missed its tolerance at 1e-4.
+     - ``make accuracy`` (runs/accuracy.txt): every figure of the long
+       benches at the old, new and reference settings. At the decks' settings every figure lies within its
+       tolerance of the reference, the offsets within 0.013 mV (step at
+       ff) and f-3dB within 0.002 points, where the old settings were up
+       to 0.06 points and 0.37 mV off.
+       CI: ``make signoff_runs`` (runs/signoff_runs.txt):
+       signoff/kemscfilter.toml took 8 884 s of CPU against 11 905 s
+       before, 7 012 s of it in the 85 step runs.
+   * - DR27
+     - low
+     - After a supply ramp with EN tied high the wake delay was skipped,
+       because the wake capacitor started discharged. X was never preset
+       to VIN, and VOUT settled from 0 V over about 100 cycles.
+     - A power-on node, charged from VDD through two long-L pfets into a
+       gate capacitor, lags the supply and holds WAKE high through an lvt
+       pfet while it lags, so the wake delay runs after the ramp as after
+       EN rises (clkgen_wake_supply_ramp.rst).
+     - ``make startup`` (runs/startup.txt): 10 us ramp at ff, 1.98 V,
+       -40 C and ss, 1.62 V, 125 C with EN tied high, with EN and TM tied
+       high, and with EN rising 20 us later. No overlap, smallest gap
+       4.22 ns, shortest phase pulse 488 ns. With EN tied high the phases
+       open 13.5 and 19.5 us after the ramp starts and VOUT is within 1 mV
+       of VIN from 6.6 and 8.5 us. Rows idd_pd and wake_us unchanged
+       (idd_pd 0.002 uA at tt, idd_pd_ff 1.62 uA, wake_us 1.39 to 1.64 us).
+   * - DR28
+     - low
+     - The datasheet gave the bias's return after EN as the 80 ns of RB
+       and CF alone. With the gates of the ten current sources VBP settles
+       over microseconds.
+     - The wake bench prints VBP's error against its final value at the
+       phase release and 1 us after EN, and the datasheet gives these.
+     - Wake bench in the sign-off run (runs/signoff_runs.txt): VBP 0.23, 0.48 and 0.11 mV
+       above its final value at the release (tt, ss, ff) and 10.6, 23.5
+       and 5.3 mV above it 1 us after EN.
+   * - DR29
+     - low
+     - The datasheet said every row holds at IBIAS 4 and 6 uA, but only
+       the step at 1 MHz, test mode, supply and the loop had been run there.
+     - range, tuning, atten, idd_pd, vout_pd and wake_us are run at 4 and
+       6 uA at every corner too, and the datasheet names exactly the rows
+       that were run and those that were not (mismatch, noise, agreement,
+       thd).
+     - ``make ibias`` (runs/ibias.txt): f-3dB +0.75 to +0.99 % including
+       0.25 and 2 MHz at every corner, range at most -1.06 mV, tm_offset
+       at most +0.64 mV, atten 29.7 dB, phase margin at least 78.3 deg,
+       idd_pd_ff 1.62 uA, wake_us at most 1.78 us.
+   * - DR30
+     - low
+     - Three statements were stale: the test-mode section gave 0.11 mV
+       for tm_offset against the sign-off run's 0.20 mV, the comment
+       beside the wake preset said that a short power-down still gets the
+       whole delay, and runs/README.md did not explain the revision
+       06d046c+changes. The README and datasheet gave different heights
+       for the clock generator.
+     - The test-mode section takes tm_offset from the sign-off run, the
+       comment gives what a 5 ns EN low pulse does (WAITING falls 0.9 ns
+       after EN rises at tt, extracted, so the phases open on the next CLK
+       rise with no RC delay), runs/README.md explains every "+changes"
+       revision that a record still carries (routes.txt was made again at
+       bc5faba), and both documents give the clock generator's GDS box,
+       214.8 x 26.2 um.
+     - Reading of the datasheet, README, runs/README.md and the clock
+       generator's schematic.

@@ -58,7 +58,7 @@ trim takes it out later.
 The table follows section 4 of the datasheet. Each figure is the worst over
 the corners that its row names: tt (1.80 V, 27 C), ss (1.62 V, -40 C, res
 and cap high) and ff (1.98 V, 125 C, res and cap low). They come from one
-`signoff run` of each configuration at revision 4e9c643 (`make
+`signoff run` of each configuration at revision cf182f5 (`make
 signoff_runs`, runs/signoff_runs.txt), and every configuration ends SIGNOFF
 PASS. "Leaves extracted" means that the core, buffer, bias and clock
 generator are simulated from their extracted layouts and the routes between
@@ -68,34 +68,34 @@ extracted flat.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
 |-----|-------|--------------|-------|-------|---------|
-| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.97 % | +1.00 % | ff | leaves extracted |
-| top_f3db, the same on the whole drawn top | within 5 % | +0.92 % | +1.00 % | ff | top extracted |
-| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.89 %, +0.95 % | +0.95 % | tt, 2 MHz | leaves extracted |
-| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | tt | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.20 mV, -0.13 mV | -0.45 mV | ff, 0.6 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.10 mV | +0.20 mV | ff | leaves extracted |
-| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.35 mV | 125 C, sample 38 | leaves extracted |
-| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 16 | leaves extracted |
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.87 % | +0.98 % | ff | leaves extracted |
+| top_f3db, the same on the whole drawn top | within 5 % | +0.94 % | +1.06 % | ff | top extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.87 %, +0.87 % | +0.87 % | tt, 0.25 MHz | leaves extracted |
+| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.46 mV, -0.21 mV | -1.02 mV | ff, 0.2 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.26 mV | +0.64 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | +5.86 mV | -40 C, sample 40 | leaves extracted |
+| mc_f3db, the same samples | within 5 % |  | +0.88 % | 125 C, sample 31 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
 | supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.15 % | -0.15 % | tt | model against leaves extracted |
-| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.5 dB | ss | model |
-| core_f3db, the core alone with ideal phases | within 5 % | +0.99 % | +1.09 % | ff | core extracted, buffer load from its schematic |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.05 % | -0.09 % | ss | model against leaves extracted |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -102.8 dB | -91.0 dB | ss | model |
+| core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.09 % | ff | core extracted, buffer load from its schematic |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
-| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.58 ns | 5.92 ns | ff | clock generator extracted |
-| clkgen_gap_cold (own row), the same at ff, 1.98 V, -40 C | at least 3 ns | | 4.18 ns | ff, -40 C | clock generator extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.63 ns | 5.96 ns | ff | clock generator extracted |
+| clkgen_gap_cold (own row), the same at ff, 1.98 V, -40 C | at least 3 ns |  | 4.22 ns | ff, -40 C | clock generator extracted |
 | idd_pd (own row), VDD current with EN low, tt and ss | at most 1 uA | 0.002 uA | 0.002 uA | tt | leaves extracted |
-| idd_pd_ff (own row), the same at ff, 125 C | at most 3 uA | | 1.62 uA | ff | leaves extracted |
+| idd_pd_ff (own row), the same at ff, 125 C | at most 3 uA |  | 1.62 uA | ff | leaves extracted |
 | vout_pd (own row), VOUT with EN low | within 10 mV | 0.0006 mV | 1.16 mV | ff | leaves extracted |
-| wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.38 us | 1.63 us | ss | leaves extracted |
+| wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.41 us | 1.64 us | ss | leaves extracted |
 
 The noise figure is an estimate from .noise plus kT/C, and says so in its
 bench, because ngspice has no periodic noise analysis. The thd row is a
 stretch row. Each of the planted faults is caught at every corner that its
-row runs: one C1 unit open (f3db, -47.9 % at ss), S2's CTOP dummy on PHI2
-(tm_offset, -4.83 mV at ff), the hold of phase 2 tied off so that TM forces
-PHI1 only (tm_offset, -396 mV at ss), the bias's pass switch left closed in
+row runs: one C1 unit open (f3db, -48.0 % at ss), S2's CTOP dummy on PHI2
+(tm_offset, -4.19 mV at ff), the hold of phase 2 tied off so that TM forces
+PHI1 only (tm_offset, -395 mV at ss), the bias's pass switch left closed in
 power-down (idd_pd, 97 uA at tt and 20 uA at ss) and a missing via on one C1
 unit (core_f3db, -47.4 % at ss). Three budgets of the
 plan are missed while the rows that they protect are met (datasheet,

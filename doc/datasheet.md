@@ -74,7 +74,7 @@ The figures in section 4 hold over these conditions.
 | IBIAS current (drawn) | 4 | 5 | 6 | uA |
 
 The rows below were run with IBIAS at 4 and at 6 uA at tt, ss and ff with
-every leaf extracted (`make ibias`, runs/ibias.txt, revision 320fe93), and
+every leaf extracted (`make ibias`, runs/ibias.txt, revision ca7ac06), and
 each holds its limit at both currents. The table gives the worst figure
 over both currents and the corners of the row. Tuning was run at every
 corner. Supply is given at tt, the only corner of its row (74.3 uA at ff
@@ -82,24 +82,20 @@ and 6 uA).
 
 | Row | Limit | Worst at 4 and 6 uA | Where |
 |-----|-------|---------------------|-------|
-| f3db, 1 MHz | within 5 % | +0.99 % | ff, 6 uA |
+| f3db, 1 MHz | within 5 % | +0.98 % | ff, 6 uA |
 | tuning, 0.25 and 2 MHz | within 5 % | +0.99 % | ff, 0.25 MHz, 6 uA |
 | atten, 1 MHz | at least 27 dB | 29.7 dB | ff, 4 uA |
-| range, VIN 0.2 and 0.6 V | within 15 mV | -1.05 mV | ff, 0.2 V, 6 uA |
-| tm_offset, VIN 0.4 V | within 2 mV | +0.64 mV | ff, 4 uA |
+| range, VIN 0.2 and 0.6 V | within 15 mV | -1.06 mV | ff, 0.2 V, 6 uA |
+| tm_offset, VIN 0.4 V | within 2 mV | +0.64 mV | ff, 6 uA |
 | phase_margin, VIN 0.2 and 0.6 V | at least 55 deg | 78.3 deg | ff, 0.6 V, 4 uA |
 | supply, tt | at most 100 uA | 70.6 uA | tt, 6 uA |
 | idd_pd, tt and ss | at most 1 uA | 0.002 uA | tt, both currents |
 | idd_pd_ff, ff | at most 3 uA | 1.62 uA | ff, both currents |
 | vout_pd | within 10 mV | 1.16 mV | ff, both currents |
-| wake_us | at most 10 us | 1.79 us | ss, 4 uA |
+| wake_us | at most 10 us | 1.78 us | ss, 4 uA |
 
 The mismatch rows (mc_offset, mc_f3db), noise, agreement and thd were not
-run at 4 or 6 uA, and no IBIAS outside 4 to 6 uA was simulated. These runs
-use a relative tolerance of 1e-4 and a 50 ns maximum step, while the
-figures of section 4 come from ngspice's defaults. The clocked offset at ff
-moves with these settings and hardly with IBIAS (tm_offset +0.64 mV at
-both currents), so the offsets above are larger than in section 4.
+run at 4 or 6 uA, and no IBIAS outside 4 to 6 uA was simulated.
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, 125 C, resistors and capacitors low). The
@@ -116,7 +112,7 @@ Every row of the specification is listed below with its limit, its value at
 the typical corner, its worst value over the corners that it names, and
 where that worst value falls. Rows marked own are the project's, beyond the
 specification, and are not in its locked limits. The figures come from one run of
-`signoff run` on each configuration at revision 4e9c643, recorded in
+`signoff run` on each configuration at revision cf182f5, recorded in
 runs/signoff_runs.txt (`make signoff_runs`). Every configuration ends
 SIGNOFF PASS. "Leaves extracted" means that every leaf cell (core,
 buffer, bias, clock generator) is simulated from its extracted layout and
@@ -126,27 +122,42 @@ top cell, extracted flat.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
 |-----|-------|--------------|-------|-------|---------|
-| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.97 % | +1.00 % | ff | leaves extracted |
-| top_f3db, the same on the whole drawn top | within 5 % | +0.92 % | +1.00 % | ff | top extracted |
-| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.89 %, +0.95 % | +0.95 % | tt, 2 MHz | leaves extracted |
-| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | tt | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.20 mV, -0.13 mV | -0.45 mV | ff, 0.6 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.10 mV | +0.20 mV | ff | leaves extracted |
-| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV | | -5.35 mV | 125 C, sample 38 | leaves extracted |
-| mc_f3db, the same samples | within 5 % | | +0.90 % | 125 C, sample 16 | leaves extracted |
+| f3db, f-3dB against the equation, 1 MHz | within 5 % | +0.87 % | +0.98 % | ff | leaves extracted |
+| top_f3db, the same on the whole drawn top | within 5 % | +0.94 % | +1.06 % | ff | top extracted |
+| tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.87 %, +0.87 % | +0.87 % | tt, 0.25 MHz | leaves extracted |
+| atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.46 mV, -0.21 mV | -1.02 mV | ff, 0.2 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.26 mV | +0.64 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | +5.86 mV | -40 C, sample 40 | leaves extracted |
+| mc_f3db, the same samples | within 5 % |  | +0.88 % | 125 C, sample 31 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
 | supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.15 % | -0.15 % | tt | model against leaves extracted |
-| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -93.4 dB | -90.5 dB | ss | model |
-| core_f3db, the core alone with ideal phases | within 5 % | +0.99 % | +1.09 % | ff | core extracted, buffer load from its schematic |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.05 % | -0.09 % | ss | model against leaves extracted |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -102.8 dB | -91.0 dB | ss | model |
+| core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.09 % | ff | core extracted, buffer load from its schematic |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
-| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.58 ns | 5.92 ns | ff | clock generator extracted |
-| clkgen_gap_cold (own row), the same at ff, 1.98 V, -40 C | at least 3 ns | | 4.18 ns | ff, -40 C | clock generator extracted |
+| clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.63 ns | 5.96 ns | ff | clock generator extracted |
+| clkgen_gap_cold (own row), the same at ff, 1.98 V, -40 C | at least 3 ns |  | 4.22 ns | ff, -40 C | clock generator extracted |
 | idd_pd (own row), VDD current with EN low, tt and ss | at most 1 uA | 0.002 uA | 0.002 uA | tt | leaves extracted |
-| idd_pd_ff (own row), the same at ff, 125 C | at most 3 uA | | 1.62 uA | ff | leaves extracted |
+| idd_pd_ff (own row), the same at ff, 125 C | at most 3 uA |  | 1.62 uA | ff | leaves extracted |
 | vout_pd (own row), VOUT with EN low | within 10 mV | 0.0006 mV | 1.16 mV | ff | leaves extracted |
-| wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.38 us | 1.63 us | ss | leaves extracted |
+| wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.41 us | 1.64 us | ss | leaves extracted |
+
+Every long bench runs at ngspice's reltol = 1e-4 with a maximum time step
+of a twentieth of the clock period, except where runs/accuracy.txt (`make
+accuracy`) showed a figure outside its tolerance at those settings. The
+step bench runs at reltol = 7e-5, the wake bench at a maximum step of a
+fiftieth of the period, the power-down bench at reltol = 1e-5 with a 4 ns
+step and the model's injection deck at reltol = 1e-5 with a 2 ns step. The
+record runs every long bench at tt, and the step and power-down benches at
+every corner, at ngspice's defaults with a 2 ns step (the settings of
+the figures published before revision f2ee5bc), at these settings and at a
+reference of reltol = 1e-5 with a 2 ns step. At these settings every figure
+lies within 0.02 points of f-3dB error, 0.02 mV, 0.05 dB, 0.5 % of a
+current and 0.05 us of the reference. The defaults had read f-3dB up to
+0.06 points off and the clocked offsets up to 0.37 mV off (step bench at
+ff), so several offsets below differ from those published before.
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so
 the buffer's noise comes from .noise and the sampled noise from kT/C with
@@ -159,8 +170,9 @@ With TM high both phases are held closed at either CLK level, so S1 and S2
 drive X from VIN and VOUT - VIN is the buffer's offset alone. When TM falls
 both phases open and the generator resumes, and VOUT moves
 only by the injection residue with the filter's time constant of 16 cycles.
-Test-mode offset and clocked offset differ by at most 0.11 mV (row
-tm_offset, ff), so a tester can read the offset without a clock.
+Test-mode offset and clocked offset differ by at most +0.64 mV at 0.4 V
+(row tm_offset, ff, runs/signoff_runs.txt), so a tester can read the
+offset without a clock.
 
 ## 6 Power-down
 
@@ -178,30 +190,30 @@ wake delay set by an RC in the clock generator, and then the next CLK rise,
 both phases open together as when TM falls. VBP returns from VDD through
 the bias's RC filter and the gates of the buffer's ten current sources, so
 it settles over microseconds rather than the 80 ns of the filter alone.
-The wake bench measures it with every leaf extracted (`signoff sim` at
-revision 24d4d9d, VIN 0.4 V, 1 MHz clock). There EN rises just after a CLK
+The wake bench measures it with every leaf extracted (runs/signoff_runs.txt,
+revision cf182f5, VIN 0.4 V, 1 MHz clock). There EN rises just after a CLK
 rise and the phases are released 1.99 us later, when VBP is 0.23 mV (tt),
-0.47 mV (ss) and 0.11 mV (ff) above its final value. At 1 us after EN,
+0.48 mV (ss) and 0.11 mV (ff) above its final value. At 1 us after EN,
 earlier than the wake RC runs out at any corner or crossing (1.11 us at the
 earliest), it is still 10.6, 23.5 and 5.2 mV above.
 
 The power-down figures below are rows of the project's own, measured with
 every leaf extracted (signoff/kemscfilter.toml, runs/signoff_runs.txt at
-revision 4e9c643). The 5 uA sink stays connected and CLK keeps running.
+revision cf182f5). The 5 uA sink stays connected and CLK keeps running.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |-----|-------|----|----|----|---------|
 | idd_pd, VDD current with EN low, CLK running, 5 uA sink connected | at most 1 uA (tt, ss), 3 uA (ff) | 0.002 uA | 0.0001 uA | 1.62 uA | leaves extracted |
 | vout_pd, VOUT with EN low | within 10 mV | 0.0006 mV | 0.0001 mV | 1.16 mV | leaves extracted |
-| wake_us, EN rising to VOUT within 1 mV of its value 100 cycles later | at most 10 us | 1.38 us | 1.63 us | 1.20 us | leaves extracted |
+| wake_us, EN rising to VOUT within 1 mV of its value 100 cycles later | at most 10 us | 1.41 us | 1.64 us | 1.39 us | leaves extracted |
 
-The clock generator's RC runs out 1.11 to 1.78 us after EN rises over the
+The clock generator's RC runs out 1.11 to 1.80 us after EN rises over the
 corners and crossings, and the phases open on the next CLK rise, so the
 wake delay at 1 MHz is 1.1 to 2.8 us (extracted clock generator,
-runs/clkgen_pd.txt). At a slower clock the wait for the CLK rise adds up to
+runs/clkgen_pd.txt, revision ca7ac06). At a slower clock the wait for the CLK rise adds up to
 one period. EN edges at eight points of a clock period at ff, 1.98 V,
--40 C give no overlap, a smallest gap of 4.17 ns and no phase pulse
-shorter than 496 ns (runs/en_edges.txt). Item by item, the power-down
+-40 C give no overlap, a smallest gap of 4.21 ns and no phase pulse
+shorter than 496 ns (extracted clock generator, runs/en_edges.txt). Item by item, the power-down
 current at ff, 125 C on the schematic is 0.54 uA of off current in the
 buffer's current sources, 0.14 uA in the bias's pass switch and 0.94 uA in
 the clock generator (power_down_current.rst). IBIAS sits 11 to 14 mV below
@@ -224,9 +236,9 @@ settles over about 100 cycles from wherever the dip left X (design note
 "No wake delay after a supply ramp with EN high").
 
 With CLK stopped the filter holds, but junction leakage moves X. VOUT then
-drifts by -0.72 mV/ms at tt and -13.2 mV/ms at ff, 125 C with CLK stopped
+drifts by -0.71 mV/ms at tt and -13.2 mV/ms at ff, 125 C with CLK stopped
 low (PHI2 held), and by -0.25 and -4.6 mV/ms with CLK stopped high (PHI1
-held), with every leaf extracted (runs/clkstop.txt). The clock must therefore keep running at 0.25 MHz or
+held), with every leaf extracted (runs/clkstop.txt, revision cf182f5). The clock must therefore keep running at 0.25 MHz or
 more while the filter is enabled, and EN low is the way to park it:
 power-down tracks VIN, so the filter wakes with X already at the input.
 
@@ -257,7 +269,11 @@ noise bench).
 
 The curves below are made by `make curves` (runs/curves.txt) at the typical
 corner with every leaf extracted. Their generators are kemscfilter/plot.py
-and kemscfilter/curves.py.
+and kemscfilter/curves.py. They were made at revision 53099f6, before the
+EN pin and at ngspice's default tolerance with a 2 ns step, and have not
+been made again at the present settings. At tt those settings read f-3dB
+0.04 points high (runs/accuracy.txt), well under the width of a line in
+these plots.
 
 Step response at a 1 MHz clock, with the pole fitted to the samples taken at
 the end of phi1:
