@@ -8,12 +8,11 @@ import re
 import sys
 from pathlib import Path
 
+from kemscfilter.extract import NUMBER, TOLD
 from kemscfilter.waveform import MeasureError, print_report
 
 SETTINGS    = ("old", "new", "reference")
-TOLD        = ("reltol", "tmax")
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
-NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE      = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*(.*)$")
 ANALYSIS    = re.compile(rf"^Total analysis time \(seconds\) = ({NUMBER})\s*$", re.MULTILINE)
 COMMAND_CPU = re.compile(rf"^ngspice CPU time ({NUMBER}) s in (\d+) runs\s*$", re.MULTILINE)

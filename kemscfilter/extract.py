@@ -27,8 +27,6 @@ STEP_WARNING   = re.compile(r"^\s*warning: (dynamic |true )?(gmin|source) steppi
 STEP_COMPLETED = re.compile(r"^\s*note: (true )?(gmin|source) stepping completed", re.IGNORECASE)
 
 PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
-SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-             "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # tolerance and maximum step of the long decks, which an accuracy run sets
 # with signoff sim --at reltol=... --at tmax=...
 TOLD = ("reltol", "tmax")
@@ -59,10 +57,9 @@ def environment_number(name):
 
 def spice_number(text, name):
     """A positive SPICE number such as 1e-05, 2n or 2ns."""
-    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?s?", text.strip().lower())
-    if not match:
+    if not re.fullmatch(rf"{NUMBER}(meg|[tgkmunpf])?s?", text.strip().lower()):
         raise MeasureError(f"{name} is not a number ({text!r})")
-    value = float(match[1]) * SCALE.get(match[2], 1.0)
+    value = netcap.spice_value(text)
     if not np.isfinite(value) or value <= 0:
         raise MeasureError(f"{name} must be a positive number ({text!r})")
     return value

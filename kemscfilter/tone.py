@@ -36,7 +36,7 @@ def waveform_bin(time, signal, start, stop, periods, count):
         raise MeasureError(f"the window {start:.6g} to {stop:.6g} s lies outside the record")
     grid = start + (stop - start) * np.arange(count) / count
 
-    # points of the window and two either side
+    # points of the window and three either side
     first = max(int(np.searchsorted(time, start, side="right")) - 3, 0)
     last = min(int(np.searchsorted(time, stop, side="left")) + 3, len(time))
     window_time, window_signal = time[first:last], signal[first:last]
