@@ -6,7 +6,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
 .PHONY: netlist
-netlist: $(NETLISTS) build/netlist/kemscfilter.spice
+TOPS     := kemscfilter kemscfilter2
+netlist: $(NETLISTS) $(TOPS:%=build/netlist/%.spice)
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -16,10 +17,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o ../build/netlist -N $*.spice $*.sch
 	@grep -qi '^\.ends' $@ || { echo "netlist $@ is incomplete"; rm -f $@; exit 1; }
 
-# LVS view of the top: the hand-written top without its estimated wire loads
-build/netlist/kemscfilter.spice: spice/kemscfilter.spice $(NETLISTS)
+# LVS view of a top: the hand-written top without its estimated wire loads
+$(TOPS:%=build/netlist/%.spice): build/netlist/%.spice: spice/%.spice $(NETLISTS)
 	@mkdir -p build/netlist
-	{ cat $(NETLISTS); grep -v -i -e '^\.include' -e '^cw_' spice/kemscfilter.spice; } > $@
+	{ cat $(NETLISTS); grep -v -i -e '^\.include' -e '^cw_' $<; } > $@
 
 # ============================================================================
 # Layout

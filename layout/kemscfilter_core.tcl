@@ -22,7 +22,7 @@ set row_y       5.655
 set gate_pitch  0.44
 set pad_drop    0.485
 
-# The seven switches and dummies form one chain on a single diffusion strip,
+# The eight switches and dummies form one chain on a single diffusion strip,
 # so neighbours share their source and drain. Region k lies between gates
 # k - 1 and k.
 
@@ -35,8 +35,9 @@ set devices {
     XMS2_0  4     PHI2
     XMD2C   5     PHI2B
     XMS1_0  6     PHI1
+    XMD1V   7     PHI1B
 }
-set regions {VIN CTOP CTOP X X CTOP CTOP VIN}
+set regions {VIN CTOP CTOP X X CTOP CTOP VIN VIN}
 
 # rail  y
 set rails {
@@ -300,9 +301,10 @@ rect m4   [expr {$x_drop - 0.15}] [expr {$y - 0.21}] [expr {$x + 0.2}] [expr {$y
 
 # VIN at both ends of the chain
 set x_vin_left  [expr {[gate_x 0] - 1.3}]
-set x_vin_right [expr {[gate_x 6] + 1.3}]
-foreach {x s} [list $x_vin_left 1 $x_vin_right -1] {
-    rect m1 $x [expr {$row_y - 0.21}] [expr {$x + $s * 1.195}] [expr {$row_y + 0.21}]
+set x_vin_right [expr {[gate_x 7] + 1.3}]
+foreach {x end} [list $x_vin_left [expr {[region_x 0] + 0.115}] $x_vin_right [expr {[region_x 7] - 0.115}]] {
+    set s [expr {$x < $end ? 1 : -1}]
+    rect m1 $x [expr {$row_y - 0.21}] $end [expr {$row_y + 0.21}]
     rect m1 $x $vin_y [expr {$x + $s * 0.2}] [expr {$row_y + 0.21}]
 }
 rect m1 $x_vin_left $vin_y $x_vin_right [expr {$vin_y + 0.3}]
@@ -316,7 +318,7 @@ rect m1 $x_vin_left 0.0 [expr {$x_vin_left + 0.2}] $vin_y
 # leave room for the VSS line beside the VIN line.
 
 set ring_left   [expr {[gate_x 0] - 0.79}]
-set ring_right  [expr {[gate_x 6] + 1.9}]
+set ring_right  [expr {[gate_x 7] + 1.9}]
 set ring_bottom [expr {$row_y - $pad_drop - 1.215}]
 set ring_top    [expr {$row_y + 0.685}]
 

@@ -50,7 +50,26 @@ C {lab_pin.sym} -180 -130 0 0 {name=l5 sig_type=std_logic lab=CTOP}
 C {lab_pin.sym} -220 -100 0 0 {name=l6 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} -180 -70 0 0 {name=l7 sig_type=std_logic lab=CTOP}
 C {lab_pin.sym} -180 -100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {S1 dummy, half size: S1 opens onto C1 alone} -140 -120 0 0 0.2 0.2 {}
+T {S1 dummy on CTOP, half size} -140 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 50 0 0 {name=MD1V
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -180 20 0 0 {name=l27 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -220 50 0 0 {name=l28 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} -180 80 0 0 {name=l29 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -180 50 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {S1 dummy on VIN, half size: in a second section VIN is a floating C2, as X is for S2} -140 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MS2[1:0]
 W=0.42
 L=0.15
