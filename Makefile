@@ -182,7 +182,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: kemscfilter2_mc model2 signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -274,6 +274,18 @@ mc300: netlist layout
 	  $(PYTHON) -m kemscfilter.spread build/runs/mc300.cold/spec/values.csv mc_offset mc_f3db || exit 1; \
 	  $(call simulate,signoff/kemscfilter.toml step --corner ss --at temp=125 --samples 100 --out build/runs/mc300.hot -j $(JOBS)); \
 	  $(PYTHON) -m kemscfilter.spread build/runs/mc300.hot/spec/values.csv mc_offset mc_f3db || exit 1)
+
+# kemscfilter2's mismatch at ss, 1.62 V: 40 samples cold and 40 hot
+kemscfilter2_mc: netlist layout
+	$(call record, \
+	  $(call simulate,benches/mc2.toml step2 --corner ss --at fclk=1e6 --samples 40 --out build/runs/kemscfilter2_mc -j $(JOBS)); \
+	  $(PYTHON) -m kemscfilter.spread build/runs/kemscfilter2_mc/spec/values.csv mc_offset2 mc_f3db2 --each || exit 1)
+
+# kemscfilter2's model against its transistor step at the three corners
+model2: netlist layout
+	$(call record, \
+	  echo "Leaves extracted: the parameter decks and the transistor step simulate the drawn leaves from their extraction$(,) top routes estimated."; \
+	  $(call simulate,signoff/kemscfilter2.toml agree2 --corner tt$(,)ss$(,)ff --at fclk=1e6 --out build/runs/model2 -j 3))
 
 # one 2 MHz step record, fitted at the end of phi1 and at the end of phi2
 TWOPHASE_RUN := build/runs/twophase/spec/step/tt_fclk_2000000.0

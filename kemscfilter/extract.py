@@ -16,6 +16,7 @@ from kemscfilter.waveform import MeasureError, read_waveform
 ROOT    = Path(__file__).resolve().parents[1]
 DECKS   = ROOT / "benches" / "model"
 TOP     = ROOT / "spice" / "kemscfilter.spice"
+TOP2    = ROOT / "spice" / "kemscfilter2.spice"
 CELLS   = ROOT / "build" / "netlist"
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)")
@@ -175,19 +176,21 @@ def core_capacitance(simulator):
     share per volt of X is (hold - K)^2 / hold, about hold - 2 K.
     """
     _, log = simulator.run_deck("capacitance")
-    values = measures(log, ("share_ff", "hold_ff", "coupling_ff", "c1_ff"), "capacitance deck")
-    share, hold, coupling, c1 = (1e-15 * values[name] for name in
-                                 ("share_ff", "hold_ff", "coupling_ff", "c1_ff"))
-    if not (c1 > 0 and hold > C2_UNITS * c1 * 0.9 and share > hold and coupling >= 0):
+    names = ("share_ff", "hold_ff", "coupling_ff", "vin_side_ff", "c1_ff")
+    values = measures(log, names, "capacitance deck")
+    share, hold, coupling, side, c1 = (1e-15 * values[name] for name in names)
+    if not (c1 > 0 and hold > C2_UNITS * c1 * 0.9 and share > hold and coupling >= 0
+            and 0 < side < c1):
         raise MeasureError(f"capacitance deck gives C1 {1e15 * c1:.4g}, hold {1e15 * hold:.4g}, "
-                           f"share {1e15 * share:.4g} and coupling {1e15 * coupling:.4g} fF, "
-                           "which no core has")
+                           f"share {1e15 * share:.4g}, coupling {1e15 * coupling:.4g} and "
+                           f"VIN side {1e15 * side:.4g} fF, which no core has")
     shared = (hold - coupling) ** 2 / hold
     return {
         "c1":       c1,
         "cc":       share - shared - c1,
         "cx_core":  shared - C2_UNITS * c1,
         "coupling": coupling,
+        "vin_side": side,
     }
 
 
@@ -202,9 +205,9 @@ def buffer_input(simulator):
     return 1e-15 * values["cin_ff"]
 
 
-def top_wire(net="X"):
-    """The top level's estimated wire load on a net (cw_x), in farads."""
-    return sum(netcap.net_capacitance(TOP, net).values())
+def top_wire(net="X", top=TOP):
+    """A top level's estimated wire load on a net (cw_x), in farads."""
+    return sum(netcap.net_capacitance(top, net).values())
 
 
 # ----------------------------------------------------------------------------
@@ -338,3 +341,25 @@ def parameters(simulator, vdd, temperature, with_injection=True, with_transfer=T
         levels, charges = injection(simulator, pole(model), model.c1 + model.cc, cin + wire, vdd)
         model.injection_vin, model.injection_q = levels.tolist(), charges.tolist()
     return model.check(), core, wire
+
+
+def cascade_parameters(simulator, vdd, temperature, with_injection=True):
+    """Parameters of kemscfilter2's two sections, each from the extracted core.
+
+    XA carries core A's Cx, core B's VIN side and the top's wire on XA; XB
+    carries core B's Cx, the buffer's input and the wire on XB.
+    """
+    core = core_capacitance(simulator)
+    cin = buffer_input(simulator)
+    wire_a, wire_b = top_wire("XA", TOP2), top_wire("XB", TOP2)
+    first = Parameters(c1=core["c1"], cc=core["cc"], cx=core["cx_core"] + core["vin_side"] + wire_a,
+                       cin=0.0, temperature=temperature)
+    second = Parameters(c1=core["c1"], cc=core["cc"], cx=core["cx_core"] + cin + wire_b, cin=cin,
+                        temperature=temperature)
+    vin, vout = buffer_transfer(simulator)
+    second.transfer_vin, second.transfer_vout = vin.tolist(), vout.tolist()
+    if with_injection:
+        load = core["vin_side"] + wire_a
+        levels, charges = injection(simulator, pole(first), first.c1 + first.cc, load, vdd)
+        first.injection_vin, first.injection_q = levels.tolist(), charges.tolist()
+    return first.check(), second.check(), core, (wire_a, wire_b)

@@ -44,6 +44,25 @@ Sampled noise (kT/C, no simulation)
 
     and the stationary variance var(e) / (1 - p^2) is kT / N, kT/C2 with
     the parasitics counted.
+
+Second-order variant (kemscfilter2)
+
+    Core B samples XA through its S1, so each phase is a charge share. With
+    D = C1 + Cc of a core and N its held side (C2 + Cx), the states at the
+    end of phi2 follow
+
+        phi1:  xa1 = m xa + (1 - m) xb            m = Na / (Na + Db)
+        phi2:  xa' = k xa1 + (1 - k) u            k = Na / (Na + Da)
+               xb' = q xb + (1 - q) xa1           q = Nb / (Nb + Db)
+
+    Na holds core A's own Cx, core B's VIN side with S1 open and the wire
+    on XA. Nb holds core B's own Cx, the buffer's input and the wire on XB.
+    The state matrix has a1 = k m + q + (1 - q)(1 - m) as its trace and
+    a2 = k m q as its determinant, which for identical ideal sections are
+    the equation's (2 alpha^2 + alpha + 1)/(alpha + 1)^2 and
+    alpha^3/(alpha + 1)^3. Injection is counted on core A's input as in the
+    single pole. Core B's S1 joins two floating nodes and has a dummy on
+    either side, so its net charge per cycle is left out.
 """
 import json
 from dataclasses import dataclass, field, asdict
@@ -62,6 +81,7 @@ C2_UNITS  = 15
 STEP_LEVELS = (0.3, 0.5)
 STEP_CYCLES = 40
 STEP_AFTER  = 101
+STEP2_AFTER = 201       # benches/step2.sp
 STEP_DELAY  = 10e-9
 EDGE        = 2e-9
 GAP         = 8e-9
@@ -231,6 +251,62 @@ class Filter:
         state[0] = inputs[0] if x0 is None else x0
         for index, (value, error) in enumerate(zip(inputs, noise)):
             state[index + 1] = self.p * state[index] + (1 - self.p) * value + error
+        return state, self.output(state)
+
+
+class Cascade:
+    """Two sections in cascade, as kemscfilter2.
+
+    first holds core A with everything on XA in its cx, second core B with
+    everything on XB in its cx and the buffer's transfer curve.
+    """
+
+    def __init__(self, first, second):
+        self.first = first.check()
+        self.second = second.check()
+        self.sampling = first.c1 + first.cc
+        held_a = first.c2 + first.cx
+        sampling_b = second.c1 + second.cc
+        held_b = second.c2 + second.cx
+        for name, value in (("core A's C1 side", self.sampling), ("XA", held_a),
+                            ("core B's C1 side", sampling_b), ("XB", held_b)):
+            if not value > 0:
+                raise MeasureError(f"{name} holds {value:.4g} F, which no section has")
+        self.k = held_a / (held_a + self.sampling)
+        self.m = held_a / (held_a + sampling_b)
+        self.q = held_b / (held_b + sampling_b)
+        self.charge = Filter.curve(first.injection_vin, first.injection_q, "injection")
+        self.buffer = Filter.curve(second.transfer_vin, second.transfer_vout, "transfer")
+
+    @property
+    def coefficients(self):
+        """a1 and a2 of v[n+1] = a1 v[n] - a2 v[n-1] + b u[n]."""
+        k, m, q = self.k, self.m, self.q
+        return k * m + q + (1 - q) * (1 - m), k * m * q
+
+    def input_term(self, vin):
+        vin = np.asarray(vin, dtype=float)
+        if self.charge is None:
+            return vin
+        return vin + self.charge(vin) / self.sampling
+
+    def output(self, x):
+        return x if self.buffer is None else self.buffer(x)
+
+    def run(self, vin, x0=None):
+        """XB after each cycle and v[n] for the sampled inputs vin[n].
+
+        Both holding nodes start at x0, as test mode leaves them.
+        """
+        inputs = self.input_term(vin)
+        start = inputs[0] if x0 is None else x0
+        held_a = start
+        state = np.empty(len(inputs) + 1)
+        state[0] = start
+        for index, value in enumerate(inputs):
+            shared = self.m * held_a + (1 - self.m) * state[index]
+            held_a = self.k * shared + (1 - self.k) * value
+            state[index + 1] = self.q * state[index] + (1 - self.q) * shared
         return state, self.output(state)
 
 

@@ -20,6 +20,7 @@ THD_PERIODS  = 200
 THD_SETTLE   = 20         # tone periods dropped before the record
 THD_LIMIT    = -60.0      # dB, stretch
 STEP_BENCH   = extract.ROOT / "benches" / "step.sp"
+STEP2_BENCH  = extract.ROOT / "benches" / "step2.sp"
 INCLUDE      = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 
 
@@ -107,10 +108,10 @@ def inline(path, seen=()):
     return lines
 
 
-def transistor_step(simulator, vdd, fclk):
-    lines = inline(STEP_BENCH)
-    folder, _ = simulator.run("step", simulator.compose(lines[0], lines[1:], extract.told_settings()))
-    return post.measure_step(folder / "step.dat", vdd, fclk)
+def transistor_step(simulator, vdd, fclk, bench=STEP_BENCH, name="step"):
+    lines = inline(bench)
+    folder, _ = simulator.run(name, simulator.compose(lines[0], lines[1:], extract.told_settings()))
+    return post.MEASURES[name](folder / f"{name}.dat", vdd, fclk)
 
 
 def agree(simulator):
@@ -127,6 +128,38 @@ def agree(simulator):
         f"transistor_f3db_hz = {measured['f3db_hz']:.6g}",
         f"transistor_offset_mv = {measured['offset_mv']:.6g}",
         f"f3db_agree_pct = {100 * (modelled['f3db_hz'] / measured['f3db_hz'] - 1):.6g}",
+    ]
+
+
+def agree2(simulator):
+    fclk, vdd, temperature = (environment_number(name) for name in
+                              ("SIGNOFF_FCLK", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
+    first, second, core, (wire_a, wire_b) = extract.cascade_parameters(simulator, vdd, temperature)
+    paths = [first.save(simulator.folder / "parameters_a.json"),
+             second.save(simulator.folder / "parameters_b.json")]
+    cascade = model.Cascade(*(model.Parameters.load(path) for path in paths))
+
+    record = model.step_record(cascade, fclk, vdd, simulator.folder / "model_step2.dat",
+                               after=model.STEP2_AFTER)
+    modelled = post.MEASURES["step2"](record, vdd, fclk)
+    measured = transistor_step(simulator, vdd, fclk, STEP2_BENCH, "step2")
+    a1, a2 = cascade.coefficients
+
+    return [
+        f"c1_ff = {1e15 * first.c1:.6g}",
+        f"cc_ff = {1e15 * first.cc:.6g}",
+        f"cxa_ff = {1e15 * first.cx:.6g}",
+        f"cxb_ff = {1e15 * second.cx:.6g}",
+        f"vin_side_ff = {1e15 * core['vin_side']:.6g}",
+        f"wire_xa_ff = {1e15 * wire_a:.6g}",
+        f"wire_xb_ff = {1e15 * wire_b:.6g}",
+        f"model_a1 = {a1:.8g}",
+        f"model_a2 = {a2:.8g}",
+        f"model_f3db_hz = {modelled['f3db_hz']:.6g}",
+        f"transistor_a1 = {measured['a1']:.8g}",
+        f"transistor_a2 = {measured['a2']:.8g}",
+        f"transistor_f3db_hz = {measured['f3db_hz']:.6g}",
+        f"f3db2_agree_pct = {100 * (modelled['f3db_hz'] / measured['f3db_hz'] - 1):.6g}",
     ]
 
 
@@ -161,7 +194,7 @@ def thd(simulator):
 # Command line
 # ----------------------------------------------------------------------------
 
-BENCHES = {"noise": noise, "agree": agree, "thd": thd}
+BENCHES = {"noise": noise, "agree": agree, "agree2": agree2, "thd": thd}
 
 
 def main(argv=None):

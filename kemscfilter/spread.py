@@ -75,12 +75,16 @@ def main(argv=None):
                                      description="Print the spread of mismatch samples.")
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("rows", nargs="+", help="rows with samples, such as mc_offset")
+    parser.add_argument("--each", action="store_true", help="print every sample's value too")
     arguments = parser.parse_args(argv)
 
     def lines():
         for row in arguments.rows:
             for condition, samples in read_samples(arguments.values, row).items():
                 figures = spread(samples)
+                if arguments.each:
+                    yield from (f"{row} {condition} sample {number}: {value:.6g}"
+                                for number, value in samples.items())
                 yield (f"{row} {condition}: {figures['count']} samples, "
                        f"mean {figures['mean']:.4g}, sigma {figures['sigma']:.4g}, "
                        f"abs(mean) + 3.75 sigma {figures['span']:.4g}, "

@@ -54,6 +54,55 @@ def test_injection_and_buffer_shift_the_output():
     assert output[-1] == pytest.approx(0.998 * (0.4 - 2.5e-3) + 2e-3, abs=1e-9)
 
 
+# ----------------------------------------------------------------------------
+# Two sections in cascade
+# ----------------------------------------------------------------------------
+
+def test_ideal_cascade_has_the_equations_coefficients():
+    a1, a2 = model.Cascade(ideal(), ideal()).coefficients
+    assert a1 == pytest.approx(233 / 128, abs=1e-12)
+    assert a2 == pytest.approx(3375 / 4096, abs=1e-12)
+
+
+def test_cascade_settles_at_its_input():
+    state, output = model.Cascade(ideal(), ideal()).run(np.full(1000, 0.5), x0=0.3)
+    assert state[0] == 0.3
+    assert state[-1] == pytest.approx(0.5, abs=1e-9)
+    assert np.all(np.diff(state) >= 0)
+
+
+@pytest.mark.parametrize("first, second", [({"cx": 0.6e-12}, {}), ({}, {"cx": 0.6e-12})])
+def test_cascade_recursion_is_its_state_matrix(first, second):
+    # a1 and a2 are the trace and determinant, so the XB samples obey the
+    # second-order recursion exactly, whichever section carries the load
+    cascade = model.Cascade(ideal(**first), ideal(**second))
+    state, _ = cascade.run(np.full(60, 0.5), x0=0.3)
+    a1, a2 = cascade.coefficients
+    b = 1 - a1 + a2
+    assert np.allclose(state[2:], a1 * state[1:-1] - a2 * state[:-2] + b * 0.5, atol=1e-12)
+
+
+def test_load_on_xa_and_on_xb_differ():
+    loaded_a = model.Cascade(ideal(cx=0.6e-12), ideal()).coefficients
+    loaded_b = model.Cascade(ideal(), ideal(cx=0.6e-12)).coefficients
+    assert loaded_a[1] == pytest.approx(loaded_b[1], rel=0.02)
+    assert abs(loaded_a[0] - loaded_b[0]) > 1e-4
+
+
+def test_cascade_injection_on_core_a_alone():
+    vin = np.linspace(0.2, 0.6, 9)
+    charges = (-1e-15 * np.ones(9)).tolist()
+    first = ideal(injection_vin=vin.tolist(), injection_q=charges)
+    second = ideal(injection_vin=vin.tolist(), injection_q=(-5e-15 * np.ones(9)).tolist())
+    state, _ = model.Cascade(first, second).run(np.full(2000, 0.4), x0=0.4)
+    assert state[-1] == pytest.approx(0.4 - 1e-15 / C1, abs=1e-9)
+
+
+def test_cascade_without_capacitance_is_rejected():
+    with pytest.raises(MeasureError, match="XB"):
+        model.Cascade(ideal(), ideal(cx=-15 * C1))
+
+
 def test_zero_noise_without_seed():
     state, _ = model.Filter(ideal()).run(np.full(200, 0.4))
     assert np.all(state == 0.4)

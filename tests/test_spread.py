@@ -60,6 +60,16 @@ def test_conditions_kept_apart(tmp_path):
     assert spread.spread(groups["ss temp=125.0"])["mean"] == pytest.approx(15.0)
 
 
+def test_each_sample_printed_in_order(tmp_path, capsys):
+    path = values_file(tmp_path, sample_lines("mc_offset2", "ss temp=125.0", [0.5, -2.25, 1.0]))
+    assert spread.main([str(path), "mc_offset2", "--each"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:3] == ["mc_offset2 ss temp=125.0 sample 1: 0.5",
+                         "mc_offset2 ss temp=125.0 sample 2: -2.25",
+                         "mc_offset2 ss temp=125.0 sample 3: 1"]
+    assert "worst -2.25 (sample 2)" in lines[3]
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
