@@ -151,6 +151,113 @@ def step_record(path, fclk=1e6, alpha=15.0, levels=(0.3, 0.5), before=40, after=
 
 
 # ----------------------------------------------------------------------------
+# Cascaded sections
+# ----------------------------------------------------------------------------
+
+def charge_shares(sampled, start, sections):
+    """Last node X after each PHI2 of cores in cascade, sections being (C1, C2)
+    from the input on and sampled the VIN held by the first C1 in each cycle.
+
+    On phi1 the first C1 takes VIN while each X shares with the next core's
+    C1. On phi2 each C1 shares with its own X. Test mode starts every node
+    at start.
+    """
+    first = np.array([section[0] for section in sections], dtype=float)
+    second = np.array([section[1] for section in sections], dtype=float)
+    tops = np.full(len(sections), float(start))
+    nodes = np.full(len(sections), float(start))
+    levels = [float(start)]
+    for value in sampled:
+        # phi1
+        tops[0] = value
+        shared = (second[:-1] * nodes[:-1] + first[1:] * tops[1:]) / (second[:-1] + first[1:])
+        nodes[:-1], tops[1:] = shared, shared
+
+        # phi2
+        shared = (first * tops + second * nodes) / (first + second)
+        nodes[:], tops[:] = shared, shared
+        levels.append(nodes[-1])
+    return np.asarray(levels)
+
+
+def recursion(sampled, start, poles):
+    """Output after each PHI2 of y[n] = a1 y[n-1] - a2 y[n-2] + (1 - a1 + a2) u[n-1],
+    the two-section timing with the given poles, real or a conjugate pair."""
+    a1, a2 = np.real(poles[0] + poles[1]), np.real(poles[0] * poles[1])
+    inputs = np.concatenate([[start], sampled])
+    levels = [float(start), float(start)]
+    for index in range(len(sampled)):
+        levels.append(a1 * levels[-1] - a2 * levels[-2] + (1 - a1 + a2) * inputs[index])
+    return np.asarray(levels[1:])
+
+
+def held_output(clock, time, sampled, start, sections, poles, noise, seed):
+    """VOUT following the last X, which moves at each rise of PHI2, with seeded
+    noise of noise V rms added to each held level."""
+    if poles is None:
+        levels = charge_shares(sampled, start, sections)
+    else:
+        levels = recursion(sampled, start, poles)
+    if noise:
+        levels = levels + noise * np.random.default_rng(seed).standard_normal(len(levels))
+    return levels[np.searchsorted(clock.phi2_rise, time, side="right")]
+
+
+def step2_record(path, fclk=1e6, sections=((1, 15), (1, 15)), poles=None, levels=(0.3, 0.5),
+                 before=40, after=200, lag=0.0, offset=0.0, inverted=False, noise=0.0, seed=1,
+                 max_step=None, **clock_options):
+    """Response of cascaded charge-sharing sections to a VIN step 10 ns after
+    a CLK rise, or of the two-pole recursion when poles are given."""
+    clock = Clock(fclk, before + after, **clock_options)
+    step = clock.release + before * clock.period + 10e-9
+    time = clock.grid(extra=[step, step + EDGE], max_step=max_step)
+
+    def vin_at(when):
+        return np.interp(when, [0, step, step + EDGE, clock.stop], [levels[0], levels[0], levels[1], levels[1]])
+
+    node = held_output(clock, time, vin_at(clock.phi1_fall), levels[0], sections, poles, noise, seed)
+    if inverted:
+        node = 2 * levels[0] - node
+
+    columns = {
+        "time": time,
+        "vin":  vin_at(time),
+        "vout": lagged(time, node, lag) + offset,
+        "phi1": clock.phase(1, time),
+        "phi2": clock.phase(2, time),
+    }
+    return write_record(path, columns)
+
+
+def tone2_record(path, fclk=1e6, sections=((1, 15), (1, 15)), poles=None, levels=(0.3, 0.4),
+                 amplitude=0.15, hold=150, tone_cycles=425, shift=0.0, offset=0.0, inverted=False,
+                 max_step=None):
+    """VIN steps to levels[1] and a 0.45 fclk tone starts at once, 10 ns after
+    a CLK rise and shift tone periods, after hold clocked cycles at levels[0]."""
+    clock = Clock(fclk, hold + tone_cycles)
+    start = clock.release + hold * clock.period + 10e-9 + shift / (0.45 * fclk)
+    time = clock.grid(extra=[start, start + EDGE], points_per_cycle=40, max_step=max_step)
+
+    def vin_at(when):
+        dc = np.interp(when, [0, start, start + EDGE, clock.stop], [levels[0], levels[0], levels[1], levels[1]])
+        angle = 2 * np.pi * 0.45 * fclk * (when - start)
+        return dc + amplitude * np.where(when >= start, np.sin(angle), 0.0)
+
+    node = held_output(clock, time, vin_at(clock.phi1_fall), levels[0], sections, poles, 0.0, None)
+    if inverted:
+        node = 2 * levels[0] - node
+
+    columns = {
+        "time": time,
+        "vin":  vin_at(time),
+        "vout": node + offset,
+        "phi1": clock.phase(1, time),
+        "phi2": clock.phase(2, time),
+    }
+    return write_record(path, columns)
+
+
+# ----------------------------------------------------------------------------
 # Tone record
 # ----------------------------------------------------------------------------
 
@@ -227,6 +334,20 @@ def step_file(tmp_path):
 def tone_file(tmp_path):
     def make(name="tone.dat", **options):
         return tone_record(tmp_path / name, **options)
+    return make
+
+
+@pytest.fixture
+def step2_file(tmp_path):
+    def make(name="step2.dat", **options):
+        return step2_record(tmp_path / name, **options)
+    return make
+
+
+@pytest.fixture
+def tone2_file(tmp_path):
+    def make(name="tone2.dat", **options):
+        return tone2_record(tmp_path / name, **options)
     return make
 
 
