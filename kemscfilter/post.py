@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kemscfilter import clock, pole, tone
+from kemscfilter import clock, pole, pole2, tone
 from kemscfilter.waveform import MeasureError, read_waveform
 
 COLUMNS       = ("time", "vin", "vout", "phi1", "phi2")
@@ -22,6 +22,11 @@ IMAGE_PERIODS = 11       # 0.55 fclk, the image about fclk/2
 TONE_POINTS   = 400      # uniform points per clock cycle
 SWEEP_SETTLE  = 100      # cycles from the tone start to the DFT
 SWEEP_SAMPLES = 200
+
+# Two sections in cascade. The slow pole leaves 7e-5 of the DC step in the
+# window after TONE2_SETTLE cycles at alpha 15 and 1.1e-4 at alpha 15.75.
+TONE2_HOLD    = 150      # clocked cycles at the first DC level
+TONE2_SETTLE  = 400      # cycles from the tone start to the DFT
 
 
 # ----------------------------------------------------------------------------
@@ -66,8 +71,8 @@ def measure_step(path, vdd=None, fclk=None, phase=1):
     return fit_step(path, vdd, fclk, phase)[0]
 
 
-def fit_step(path, vdd=None, fclk=None, phase=1):
-    """Step figures, and the record with the fitted samples for a plot."""
+def step_samples(path, vdd, fclk, phase):
+    """Record, VIN step and the VOUT samples from the third share after it."""
     data, level, ends, period = clocked_record(path, vdd, fclk)
     time, vin, vout = data["time"], data["vin"], data["vout"]
     if phase == 2:
@@ -88,38 +93,79 @@ def fit_step(path, vdd=None, fclk=None, phase=1):
     if first_end >= len(ends):
         raise MeasureError(f"no end of phi{phase} after the step in vin")
     fitted = ends[first_end + FIT_START:]
-    samples = clock.sample(time, vout, fitted)
-    p, vout_final = pole.fit_pole(samples)
-    vin_final = float(np.median(clock.sample(time, vin, fitted)))
+    return {
+        "data":         data,
+        "level":        level,
+        "period":       period,
+        "time_step":    time_step,
+        "instants":     fitted,
+        "samples":      clock.sample(time, vout, fitted),
+        "vin_start":    vin_start,
+        "vin_final":    float(np.median(clock.sample(time, vin, fitted))),
+        "vout_before":  float(clock.sample(time, vout, ends[first_end])),
+    }
 
-    # direction of the response
-    vout_before = clock.sample(time, vout, ends[first_end])
-    vout_move, vin_move = vout_final - vout_before, vin_final - vin_start
+
+def check_direction(record, vout_final):
+    vout_move = vout_final - record["vout_before"]
+    vin_move = record["vin_final"] - record["vin_start"]
     if vout_move * vin_move <= 0 or abs(vout_move) < abs(vin_move) / 2:
         raise MeasureError(f"vout moves {1000 * vout_move:.4g} mV for a "
                            f"{1000 * vin_move:.4g} mV step in vin, not a follower response")
 
+
+def clock_figures(record):
+    data = record["data"]
+    gap, dead = clock.nonoverlap(data["time"], data["phi1"], data["phi2"], record["level"])
+    return {"gap_ns": 1e9 * gap, "dead_ns": 1e9 * dead}
+
+
+def fit_step(path, vdd=None, fclk=None, phase=1):
+    """Step figures, and the record with the fitted samples for a plot."""
+    record = step_samples(path, vdd, fclk, phase)
+    p, vout_final = pole.fit_pole(record["samples"])
+    check_direction(record, vout_final)
+
     alpha = pole.alpha_from_pole(p)
-    rate = 1 / period
+    rate = 1 / record["period"]
     cutoff = pole.f3db(alpha, rate)
-    gap, dead = clock.nonoverlap(time, data["phi1"], data["phi2"], level)
     figures = {
         "f3db_hz":      cutoff,
         "f3db_err_pct": 100 * (cutoff / pole.f3db(pole.ALPHA_DRAWN, rate) - 1),
-        "offset_mv":    1000 * (vout_final - vin_final),
+        "offset_mv":    1000 * (vout_final - record["vin_final"]),
         "alpha":        alpha,
-        "gap_ns":       1e9 * gap,
-        "dead_ns":      1e9 * dead,
+        **clock_figures(record),
     }
     fit = {
-        "data":         data,
-        "time_step":    time_step,
-        "instants":     fitted,
-        "samples":      samples,
+        "data":         record["data"],
+        "time_step":    record["time_step"],
+        "instants":     record["instants"],
+        "samples":      record["samples"],
         "pole":         p,
         "vout_final":   vout_final,
     }
     return figures, fit
+
+
+def measure_step2(path, vdd=None, fclk=None):
+    """Figures of two sections in cascade from VOUT at the end of phi1."""
+    record = step_samples(path, vdd, fclk, 1)
+    a1, a2, vout_final = pole2.fit_recursion(record["samples"])
+    check_direction(record, vout_final)
+    alpha_a, alpha_b = pole2.section_ratios(a1, a2)
+
+    rate = 1 / record["period"]
+    cutoff = pole2.recursion_f3db(a1, a2, rate)
+    return {
+        "f3db_hz":       cutoff,
+        "f3db2_err_pct": 100 * (cutoff / pole2.f3db2(pole.ALPHA_DRAWN, rate) - 1),
+        "offset_mv":     1000 * (vout_final - record["vin_final"]),
+        "a1":            a1,
+        "a2":            a2,
+        "alpha_a":       alpha_a,
+        "alpha_b":       alpha_b,
+        **clock_figures(record),
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -168,12 +214,25 @@ def measure_tone(path, vdd=None, fclk=None):
 
     # single-bin DFT after settling
     first = int(np.searchsorted(ends, time_tone, side="right")) + TONE_SETTLE
+    window = tone_window(time, vin, vout, ends, first, TONE_SETTLE)
+    return tone_figures(gain, window)
+
+
+def tone_window(time, vin, vout, ends, first, settle):
+    """Tone amplitudes of the DFT window that starts at ends[first].
+
+    vin and vout are the sampled bins, held and image those of the whole
+    VOUT waveform and continuous_in that of the whole VIN waveform. The
+    window's sampled means are returned too.
+    """
     window = ends[first:first + TONE_SAMPLES]
     if len(window) < TONE_SAMPLES:
-        raise MeasureError(f"the record ends before {TONE_SETTLE + TONE_SAMPLES} "
+        raise MeasureError(f"the record ends before {settle + TONE_SAMPLES} "
                            "cycles of tone")
-    amplitude_in = abs(tone.single_bin(clock.sample(time, vin, window), TONE_CYCLES))
-    amplitude_out = abs(tone.single_bin(clock.sample(time, vout, window), TONE_CYCLES))
+    samples_in = clock.sample(time, vin, window)
+    samples_out = clock.sample(time, vout, window)
+    amplitude_in = abs(tone.single_bin(samples_in, TONE_CYCLES))
+    amplitude_out = abs(tone.single_bin(samples_out, TONE_CYCLES))
     if not amplitude_in > LEVEL_CHANGE:
         raise MeasureError("no tone in vin at 0.45 fclk")
     if not amplitude_out > 0:
@@ -181,7 +240,7 @@ def measure_tone(path, vdd=None, fclk=None):
 
     # whole VOUT waveform, tone and image
     if first + TONE_SAMPLES >= len(ends):
-        raise MeasureError(f"the record ends before {TONE_SETTLE + TONE_SAMPLES + 1} "
+        raise MeasureError(f"the record ends before {settle + TONE_SAMPLES + 1} "
                            "cycles of tone")
     start, stop = ends[first], ends[first + TONE_SAMPLES]
     count = TONE_POINTS * TONE_SAMPLES
@@ -192,11 +251,57 @@ def measure_tone(path, vdd=None, fclk=None):
         raise MeasureError("no tone or no image in the vout waveform")
 
     return {
-        "dc_gain":        gain,
-        "atten_db":       20 * np.log10(gain * amplitude_in / amplitude_out),
-        "vout_atten_db":  20 * np.log10(gain * continuous_in / held),
-        "image_atten_db": 20 * np.log10(gain * continuous_in / image),
+        "vin":           amplitude_in,
+        "vout":          amplitude_out,
+        "continuous_in": continuous_in,
+        "held":          held,
+        "image":         image,
+        "mean_in":       float(np.mean(samples_in)),
+        "mean_out":      float(np.mean(samples_out)),
     }
+
+
+def tone_figures(gain, window):
+    return {
+        "dc_gain":        gain,
+        "atten_db":       20 * np.log10(gain * window["vin"] / window["vout"]),
+        "vout_atten_db":  20 * np.log10(gain * window["continuous_in"] / window["held"]),
+        "image_atten_db": 20 * np.log10(gain * window["continuous_in"] / window["image"]),
+    }
+
+
+def measure_tone2(path, vdd=None, fclk=None):
+    """Stop band of two sections, from a DC step and a tone that start at once."""
+    data, level, ends, period = clocked_record(path, vdd, fclk)
+    time, vin, vout = data["time"], data["vin"], data["vout"]
+
+    # DC step and tone start, read as the first move of vin
+    moved = np.flatnonzero(np.abs(vin - vin[0]) > LEVEL_CHANGE)
+    if not len(moved):
+        raise MeasureError("no step or tone found in vin")
+    time_tone = time[moved[0]]
+
+    # first DC level, after the clocked hold
+    before_tone = int(np.searchsorted(ends, time_tone, side="left")) - 1
+    starts_in_test_mode = data["phi1"][0] >= level and data["phi2"][0] >= level
+    held_cycles = before_tone + (0 if starts_in_test_mode else 1)
+    if held_cycles < TONE2_HOLD:
+        raise MeasureError(f"only {max(held_cycles, 0)} clocked cycles at the first DC level "
+                           f"before the tone, at least {TONE2_HOLD} are needed to settle")
+    vin_level = clock.sample(time, vin, ends[before_tone])
+    vout_level = clock.sample(time, vout, ends[before_tone])
+
+    # single-bin DFT and second DC level after settling
+    first = int(np.searchsorted(ends, time_tone, side="right")) + TONE2_SETTLE
+    window = tone_window(time, vin, vout, ends, first, TONE2_SETTLE)
+    vin_move = window["mean_in"] - vin_level
+    if abs(vin_move) < LEVEL_CHANGE:
+        raise MeasureError("no DC step in vin with the tone")
+    gain = (window["mean_out"] - vout_level) / vin_move
+    if not gain > 0:
+        raise MeasureError(f"DC gain {gain:.4g} is not positive")
+
+    return tone_figures(gain, window)
 
 
 # ----------------------------------------------------------------------------
@@ -232,7 +337,7 @@ def measure_sweep(path, vdd=None, fclk=None, ratio=None):
 # ----------------------------------------------------------------------------
 
 MEASURES = {"step": measure_step, "core": measure_step, "tone": measure_tone,
-            "sweep": measure_sweep}
+            "sweep": measure_sweep, "step2": measure_step2, "tone2": measure_tone2}
 
 
 def one_line(error):
@@ -278,7 +383,8 @@ def print_figures(label, measure):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m kemscfilter.post",
-                    description="Print the figures of a step, core, tone or sweep bench run.")
+                    description="Print the figures of a step, core, tone, sweep, step2 or "
+                                "tone2 bench run.")
     parser.add_argument("bench", choices=sorted(MEASURES))
     parser.add_argument("--dir", help="run folder holding BENCH.dat (default $SIGNOFF_DIR)")
     parser.add_argument("--phase", type=int, choices=(1, 2), default=1,
@@ -289,7 +395,7 @@ def main(argv=None):
         path = run_folder(arguments.dir) / f"{arguments.bench}.dat"
         vdd = environment_value("SIGNOFF_VDD")
         fclk = environment_value("SIGNOFF_FCLK")
-        if arguments.bench == "tone":
+        if arguments.bench in ("tone", "tone2", "step2"):
             options = {}
         elif arguments.bench == "sweep":
             options = {"ratio": environment_value("SIGNOFF_RATIO")}
