@@ -4,14 +4,17 @@
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* Test mode presets every node at 0.3 V, 40 cycles follow, and the step
-* lands 10 ns after a CLK rise, so it is sampled by that phi1. The slow
-* pole's time constant is 42 cycles, so 200 cycles follow the step.
+* Test mode presets every node at 0.3 V, 20 cycles follow, and the step
+* lands 10 ns after a CLK rise, so it is sampled by that phi1. What is
+* left of the release from test mode decays through the same recursion,
+* which the fit takes in. 160 cycles follow the step, about four time
+* constants of the slow pole, because the offset read from the fit
+* spreads more on a shorter record.
 .param fclk  = 1e6
 .param tper  = {1/fclk}
 .param ttm   = 5u
-.param tstep = {ttm + 40*tper + 10n}
-.param tend  = {ttm + 241*tper}
+.param tstep = {ttm + 20*tper + 10n}
+.param tend  = {ttm + 181*tper}
 
 vtm  tms  0 pwl(0 {vdd} {ttm - tper/2} {vdd} {ttm - tper/2 + 2n} 0)
 vclk clks 0 pulse(0 {vdd} {ttm} 2n 2n {tper/2 - 2n} {tper})

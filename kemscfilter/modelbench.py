@@ -140,7 +140,7 @@ def agree2(simulator):
     cascade = model.Cascade(*(model.Parameters.load(path) for path in paths))
 
     record = model.step_record(cascade, fclk, vdd, simulator.folder / "model_step2.dat",
-                               after=model.STEP2_AFTER)
+                               before=model.STEP2_CYCLES, after=model.STEP2_AFTER)
     modelled = post.MEASURES["step2"](record, vdd, fclk)
     measured = transistor_step(simulator, vdd, fclk, STEP2_BENCH, "step2")
     a1, a2 = cascade.coefficients

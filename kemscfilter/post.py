@@ -152,20 +152,24 @@ def measure_step2(path, vdd=None, fclk=None):
     record = step_samples(path, vdd, fclk, 1)
     a1, a2, vout_final = pole2.fit_recursion(record["samples"])
     check_direction(record, vout_final)
-    alpha_a, alpha_b = pole2.section_ratios(a1, a2)
 
     rate = 1 / record["period"]
     cutoff = pole2.recursion_f3db(a1, a2, rate)
-    return {
+    figures = {
         "f3db_hz":       cutoff,
         "f3db2_err_pct": 100 * (cutoff / pole2.f3db2(pole.ALPHA_DRAWN, rate) - 1),
         "offset_mv":     1000 * (vout_final - record["vin_final"]),
         "a1":            a1,
         "a2":            a2,
-        "alpha_a":       alpha_a,
-        "alpha_b":       alpha_b,
-        **clock_figures(record),
     }
+
+    # The section ratios are left out where no pair of equal-C1 sections
+    # gives the fitted recursion, so that the cutoff is still judged.
+    try:
+        figures["alpha_a"], figures["alpha_b"] = pole2.section_ratios(a1, a2)
+    except MeasureError:
+        pass
+    return {**figures, **clock_figures(record)}
 
 
 # ----------------------------------------------------------------------------

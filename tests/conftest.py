@@ -204,7 +204,7 @@ def held_output(clock, time, sampled, start, sections, poles, noise, seed):
 
 
 def step2_record(path, fclk=1e6, sections=((1, 15), (1, 15)), poles=None, levels=(0.3, 0.5),
-                 before=40, after=200, lag=0.0, offset=0.0, inverted=False, noise=0.0, seed=1,
+                 before=20, after=160, lag=0.0, offset=0.0, inverted=False, noise=0.0, seed=1,
                  max_step=None, **clock_options):
     """Response of cascaded charge-sharing sections to a VIN step 10 ns after
     a CLK rise, or of the two-pole recursion when poles are given."""

@@ -89,6 +89,27 @@ def test_load_on_xa_and_on_xb_differ():
     assert abs(loaded_a[0] - loaded_b[0]) > 1e-4
 
 
+def test_ideal_cascade_step_gives_the_equation(tmp_path):
+    record = model.step_record(model.Cascade(ideal(), ideal()), 1e6, 1.8, tmp_path / "step2.dat",
+                               before=model.STEP2_CYCLES, after=model.STEP2_AFTER)
+    figures = post.measure_step2(record, 1.8, 1e6)
+    assert figures["f3db_hz"] == pytest.approx(3704.7, abs=0.1)
+    assert figures["offset_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["alpha_a"] == pytest.approx(15, rel=1e-6)
+    assert figures["alpha_b"] == pytest.approx(15, rel=1e-6)
+
+
+def test_cascade_step_reads_each_sections_load(tmp_path):
+    # a heavier XB slows the second section alone
+    cascade = model.Cascade(ideal(), ideal(cx=0.4e-12))
+    record = model.step_record(cascade, 1e6, 1.8, tmp_path / "step2.dat",
+                               before=model.STEP2_CYCLES, after=model.STEP2_AFTER)
+    figures = post.measure_step2(record, 1.8, 1e6)
+    assert figures["alpha_a"] == pytest.approx(15, rel=1e-6)
+    assert figures["alpha_b"] == pytest.approx(16, rel=1e-6)
+    assert figures["f3db2_err_pct"] < -1
+
+
 def test_cascade_injection_on_core_a_alone():
     vin = np.linspace(0.2, 0.6, 9)
     charges = (-1e-15 * np.ones(9)).tolist()

@@ -68,16 +68,23 @@ def test_moved_poles_read_their_own_cutoff(step2_file, moved):
 
 
 def test_moved_slow_pole_without_sections(step2_file):
-    path = step2_file(poles=(DRAWN_POLES[0], 0.99 * DRAWN_POLES[1]))
+    # no two equal-C1 sections give this recursion, so the ratios are left
+    # out and the cutoff is still read
+    slow = 0.99 * DRAWN_POLES[1]
     with pytest.raises(MeasureError, match="no two sections"):
-        post.measure_step2(path)
+        pole2.section_ratios(DRAWN_POLES[0] + slow, DRAWN_POLES[0] * slow)
+    figures = post.measure_step2(step2_file(poles=(DRAWN_POLES[0], slow)))
+    assert "alpha_a" not in figures and "alpha_b" not in figures
+    expected = pole2.recursion_f3db(DRAWN_POLES[0] + slow, DRAWN_POLES[0] * slow, 1e6)
+    assert figures["f3db_hz"] == pytest.approx(expected, rel=1e-6)
 
 
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_sample_noise(step2_file, seed):
     figures = post.measure_step2(step2_file(noise=3e-6, seed=seed))
     assert figures["f3db2_err_pct"] == pytest.approx(0, abs=NOISE_PCT)
-    assert figures["offset_mv"] == pytest.approx(0, abs=0.05)
+    # 157 fitted samples spread the final value by about 25 uV rms
+    assert figures["offset_mv"] == pytest.approx(0, abs=0.1)
 
 
 @pytest.mark.parametrize("offset", [5e-3, -5e-3])
@@ -107,7 +114,7 @@ def test_clock_rate_against_signoff(step2_file):
 
 
 def test_gap_and_dead_time(step2_file):
-    gaps = np.full(240, 5e-9)
+    gaps = np.full(180, 5e-9)
     gaps[[20, 150]] = [3e-9, 9e-9]
     figures = post.measure_step2(step2_file(gaps12=gaps))
     assert figures["gap_ns"] == pytest.approx(3, abs=1e-3)
