@@ -182,7 +182,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: kemscfilter2_mc model2 signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -400,6 +400,18 @@ ctop_dummy_removed:
 	$(MAKE) -C $(VARIANT) netlist
 	$(call record, cd $(VARIANT) && \
 	  $(call simulate,signoff/kemscfilter.toml testmode --corner tt$(,)ff --at vin=0.4 --schematic --out build/runs/testmode -j 2))
+
+# kemscfilter2 with the core's VIN-side dummy on PHI1, on a patched copy of
+# the core's schematic and layout, beside the product at the same points
+VIN_DUMMY := build/variants/vin_dummy_phase
+vin_dummy_phase: netlist layout
+	$(call patched_copy,$(VIN_DUMMY),benches/variants/vin_dummy_phase.patch)
+	$(MAKE) -s -C $(VIN_DUMMY) netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter2.toml testmode2 --corner tt$(,)ss$(,)ff --at vin=0.4 --out build/runs/vin_dummy_phase.product -j 3); \
+	  echo "== copy with benches/variants/vin_dummy_phase.patch"; \
+	  cd $(VIN_DUMMY) && \
+	  $(call simulate,signoff/kemscfilter2.toml testmode2 --corner tt$(,)ss$(,)ff --at vin=0.4 --out build/runs/vin_dummy_phase -j 3))
 
 # Everything on X besides C2, and two buffer variants that would lower it:
 # the pair's well on its source and the pair at half its gate area.
