@@ -182,7 +182,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: kemscfilter2_typical kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -194,20 +194,23 @@ crossings: netlist layout
 # step and pd also at ss and ff. thd reaches the injection deck of the
 # model. pd runs at its rows' own corners, because at tt the ff row's
 # 3 uA limit makes signoff read a 2 nA current as printed in the wrong unit.
+# second holds kemscfilter2's step and tone at tt.
 ACCURACY_LONG      := tone testmode supply wake clkstop thd
 ACCURACY_OLD       := --at reltol=1e-3 --at tmax=2n
 ACCURACY_REFERENCE := --at reltol=1e-5 --at tmax=2n
-ACCURACY_GROUPS    := tt corners sweep core
-ACCURACY_DECKS     := $(addprefix benches/,$(addsuffix .sp,step tone testmode supply pd wake clkstop sweep core) model/injection.sp)
+ACCURACY_GROUPS    := tt corners sweep core second
+ACCURACY_DECKS     := $(addprefix benches/,$(addsuffix .sp,step tone testmode supply pd wake clkstop sweep core step2 tone2) model/injection.sp)
 # After a deck is tightened, ACCURACY_SETTINGS=new reruns its own settings
 # alone against the old and reference runs kept in build/runs, which do not
-# read the decks' defaults. Each setting's runs keep the revision that made them.
+# read the decks' defaults. ACCURACY_SIMULATE=second simulates that group
+# alone. Each setting's runs of a group keep the revision that made them.
 ACCURACY_SETTINGS  ?= old new reference
+ACCURACY_SIMULATE  ?= $(ACCURACY_GROUPS)
 accuracy: netlist layout
 	$(call record, \
 	  echo "Leaves extracted$(,) top routes estimated (kemscfilter.toml); the core extracted with the buffer and bias from their schematics (kemscfilter_core.toml)."; \
 	  echo "Settings: old $(ACCURACY_OLD)$(,) new the decks' own$(,) reference $(ACCURACY_REFERENCE)."; \
-	  echo "Simulated by this make: $(ACCURACY_SETTINGS)."; \
+	  echo "Simulated by this make: $(ACCURACY_SETTINGS)$(,) groups $(ACCURACY_SIMULATE)."; \
 	  echo "The decks' own:"; \
 	  grep -H -E '^\.param (reltol|tmax) ' $(ACCURACY_DECKS) | sed 's/  */ /g; s/^/  /'; \
 	  for setting in $(ACCURACY_SETTINGS); do \
@@ -216,16 +219,24 @@ accuracy: netlist layout
 	      (new) at="" ;; \
 	      (reference) at="$(ACCURACY_REFERENCE)" ;; \
 	    esac; \
-	    out=build/runs/accuracy.$$setting; \
-	    $(call simulate,signoff/kemscfilter.toml $(ACCURACY_LONG) --corner tt --samples 0 --at fclk=1e6 $$at --out $$out.tt -j 3) || exit 1; \
-	    $(call simulate,signoff/kemscfilter.toml step pd --samples 0 --at fclk=1e6 $$at --out $$out.corners -j 3) || exit 1; \
-	    $(call simulate,signoff/kemscfilter.toml sweep --corner tt --at ratio=0.05 $$at --out $$out.sweep -j 1) || exit 1; \
-	    $(call simulate,signoff/kemscfilter_core.toml core --corner tt $$at --out $$out.core -j 1) || exit 1; \
-	    echo $(REVISION) > $$out.revision; \
+	    for group in $(ACCURACY_SIMULATE); do \
+	      out=build/runs/accuracy.$$setting.$$group; \
+	      case $$group in \
+	        (tt) $(call simulate,signoff/kemscfilter.toml $(ACCURACY_LONG) --corner tt --samples 0 --at fclk=1e6 $$at --out $$out -j 3) || exit 1 ;; \
+	        (corners) $(call simulate,signoff/kemscfilter.toml step pd --samples 0 --at fclk=1e6 $$at --out $$out -j 3) || exit 1 ;; \
+	        (sweep) $(call simulate,signoff/kemscfilter.toml sweep --corner tt --at ratio=0.05 $$at --out $$out -j 1) || exit 1 ;; \
+	        (core) $(call simulate,signoff/kemscfilter_core.toml core --corner tt $$at --out $$out -j 1) || exit 1 ;; \
+	        (second) $(call simulate,signoff/kemscfilter2.toml step2 tone2 --corner tt --samples 0 --at fclk=1e6 $$at --out $$out -j 2) || exit 1 ;; \
+	        (*) echo "no accuracy group $$group"; exit 1 ;; \
+	      esac; \
+	      echo $(REVISION) > $$out.revision; \
+	    done; \
 	  done; \
-	  for setting in old new reference; do \
-	    revision=$$(cat build/runs/accuracy.$$setting.revision) || exit 1; \
-	    echo "$$setting runs made at revision $$revision"; \
+	  for group in $(ACCURACY_GROUPS); do \
+	    for setting in old new reference; do \
+	      revision=$$(cat build/runs/accuracy.$$setting.$$group.revision) || exit 1; \
+	      echo "$$group: $$setting runs made at revision $$revision"; \
+	    done; \
 	  done; \
 	  for group in $(ACCURACY_GROUPS); do \
 	    runs="build/runs/accuracy.old.$$group build/runs/accuracy.new.$$group build/runs/accuracy.reference.$$group"; \
@@ -274,6 +285,12 @@ mc300: netlist layout
 	  $(PYTHON) -m kemscfilter.spread build/runs/mc300.cold/spec/values.csv mc_offset mc_f3db || exit 1; \
 	  $(call simulate,signoff/kemscfilter.toml step --corner ss --at temp=125 --samples 100 --out build/runs/mc300.hot -j $(JOBS)); \
 	  $(PYTHON) -m kemscfilter.spread build/runs/mc300.hot/spec/values.csv mc_offset mc_f3db || exit 1)
+
+# kemscfilter2 at tt: the step with each section's ratio from the fit, and the tone
+kemscfilter2_typical: netlist layout
+	$(call record, \
+	  echo "Leaves extracted$(,) top routes estimated (kemscfilter2.toml)."; \
+	  $(call simulate,signoff/kemscfilter2.toml step2 tone2 --corner tt --at fclk=1e6 --out build/runs/kemscfilter2_typical -j 2))
 
 # kemscfilter2's mismatch at ss, 1.62 V: 40 samples cold and 40 hot
 kemscfilter2_mc: netlist layout
