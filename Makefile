@@ -26,7 +26,7 @@ $(TOPS:%=build/netlist/%.spice): build/netlist/%.spice: spice/%.spice $(NETLISTS
 # Layout
 # ============================================================================
 LEAVES  := kemscfilter_core kemscfilter_buffer kemscfilter_bias kemscfilter_clkgen
-DRAWN   := $(LEAVES) kemscfilter
+DRAWN   := $(LEAVES) kemscfilter kemscfilter2
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -39,8 +39,8 @@ build/layout/%.gds: layout/%.tcl
 	  || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout $@ was not written"; exit 1; }
 
-# the top cell reads the leaves' .mag files and their port labels
-build/layout/kemscfilter.gds: $(LEAVES:%=build/layout/%.gds)
+# the top cells read the leaves' .mag files and their port labels
+build/layout/kemscfilter.gds build/layout/kemscfilter2.gds: $(LEAVES:%=build/layout/%.gds)
 
 # ============================================================================
 # Set-up, main job, tests and sign-off
@@ -66,7 +66,7 @@ pytest: deps
 # that signoff waits for.
 SIGNOFF_LOGS := build/signoff_logs
 
-signoff: netlist layout build/views/kemscfilter.lef
+signoff: netlist layout $(TOPS:%=build/views/%.lef)
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -97,11 +97,11 @@ build/views/kemscfilter.gds: build/layout/kemscfilter.gds
 	@mkdir -p build/views
 	cp $< $@
 
-build/views/kemscfilter.lef: build/layout/kemscfilter.gds layout/kemscfilter_lef.tcl
+$(TOPS:%=build/views/%.lef): build/views/%.lef: build/layout/%.gds layout/%_lef.tcl
 	@mkdir -p build/views
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kemscfilter_lef.tcl \
-	  > kemscfilter_lef.log 2>&1 || { cat kemscfilter_lef.log; exit 1; }
-	@grep -q '^END kemscfilter' $@ || { cat build/layout/kemscfilter_lef.log; echo "LEF $@ is incomplete"; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*_lef.tcl \
+	  > $*_lef.log 2>&1 || { cat $*_lef.log; exit 1; }
+	@grep -q '^END $*$$' $@ || { cat build/layout/$*_lef.log; echo "LEF $@ is incomplete"; exit 1; }
 
 build/views/kemscfilter.extracted.spice: build/layout/kemscfilter.gds build/netlist/kemscfilter.spice
 	@mkdir -p build/views
@@ -182,7 +182,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes routes2 fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -258,7 +258,7 @@ startup: netlist layout
 	  $(call simulate,benches/crossings.toml startup --corner ff_cold$(,)ss_hot --at case=1$(,)2$(,)3 --samples 0 --out build/runs/startup -j 2))
 
 # every configuration whole, with each item and the time of each run
-signoff_runs: netlist layout build/views/kemscfilter.lef
+signoff_runs: netlist layout $(TOPS:%=build/views/%.lef)
 	$(call record, for config in $(CONFIGS); do \
 	  echo "$$ signoff run $$config -v"; \
 	  bash -c 'TIMEFORMAT="== $$0: %R s wall$(,) %U s user CPU$(,) %S s system CPU"; \
@@ -441,15 +441,29 @@ curves: netlist layout
 
 # estimated wire loads of the hand-written top against the drawn routes
 EXTRACTED := build/extracted
+ROUTE_LEAVES := kemscfilter_core:kemscfilter_core kemscfilter_buffer:kemscfilter_buffer \
+                kemscfilter_buffer:kemscfilter_bias kemscfilter_clkgen:kemscfilter_clkgen
+ROUTE_LEAF_NETLISTS := $(addprefix $(EXTRACTED)/,kemscfilter_clkgen.spice kemscfilter_core.spice \
+                       kemscfilter_buffer.spice kemscfilter_bias.spice)
+
+# $(1): configuration and top cell as CONFIG:CELL
+define route_extract
+for pair in $(1) $(ROUTE_LEAVES); do \
+  echo "$$ signoff extract signoff/$${pair%%:*}.toml $${pair##*:}"; \
+  signoff extract signoff/$${pair%%:*}.toml $${pair##*:} > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
+done
+endef
+
 routes: netlist layout
 	$(call record, \
-	  for pair in kemscfilter_top:kemscfilter kemscfilter_core:kemscfilter_core \
-	              kemscfilter_buffer:kemscfilter_buffer kemscfilter_buffer:kemscfilter_bias \
-	              kemscfilter_clkgen:kemscfilter_clkgen; do \
-	    echo "$$ signoff extract signoff/$${pair%%:*}.toml $${pair##*:}"; \
-	    signoff extract signoff/$${pair%%:*}.toml $${pair##*:} > $(RUNS_LOG) 2>&1 || { cat $(RUNS_LOG) >&2; exit 1; }; \
-	  done; \
+	  $(call route_extract,kemscfilter_top:kemscfilter); \
 	  echo "$$ $(PYTHON) -m kemscfilter.routes $(EXTRACTED)/kemscfilter.spice spice/kemscfilter.spice ..."; \
 	  $(PYTHON) -m kemscfilter.routes $(EXTRACTED)/kemscfilter.spice spice/kemscfilter.spice \
-	    $(EXTRACTED)/kemscfilter_clkgen.spice $(EXTRACTED)/kemscfilter_core.spice \
-	    $(EXTRACTED)/kemscfilter_buffer.spice $(EXTRACTED)/kemscfilter_bias.spice || exit 1)
+	    $(ROUTE_LEAF_NETLISTS) || exit 1)
+
+routes2: netlist layout
+	$(call record, \
+	  $(call route_extract,kemscfilter2_top:kemscfilter2); \
+	  echo "$$ $(PYTHON) -m kemscfilter.routes $(EXTRACTED)/kemscfilter2.spice spice/kemscfilter2.spice ... --cell kemscfilter2"; \
+	  $(PYTHON) -m kemscfilter.routes $(EXTRACTED)/kemscfilter2.spice spice/kemscfilter2.spice \
+	    $(ROUTE_LEAF_NETLISTS) --cell kemscfilter2 || exit 1)

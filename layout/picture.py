@@ -11,9 +11,11 @@ import klayout.lay as lay
 ROOT       = Path(__file__).resolve().parent.parent
 PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-# image size in pixels, wide for the long clock generator row
+# image size in pixels, wide for the long clock generator row and tall for
+# the two stacked cores
 SIZE = {
     "kemscfilter_clkgen": (2400, 400),
+    "kemscfilter2":       (1100, 1200),
 }
 DEFAULT_SIZE = (1600, 900)
 
