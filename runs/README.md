@@ -36,6 +36,9 @@ schematic.
   accuracy (whose core bench runs the extracted core with the buffer and
   bias from their schematics) and startup, whose benches ramp VDD from
   0 V.
+- The drawn kemscfilter2 and the leaves at the revision in its first line:
+  routes2, the hand-written second-order top's estimates against its
+  extracted routes.
 - The clock generator with EN alone, at the revision in its first line:
   clkgen_pd (its command lines with `--schematic` run the schematic, the
   others the extracted cell) and en_edges (extracted cell).
