@@ -203,7 +203,7 @@ rect m4 $x1 $y1 $x2 [expr {$xa_drop + 0.25}]
 stack $xa_x $xa_drop 1 4
 vwire m1 $xa_x [expr {$xa_drop - 0.16}] [expr {$coreb_y + 0.3}] 0.26
 
-# XA's lines also join core B's VSS track
+# XA's VSS lines also join core B's VSS track
 foreach x [shields corea [expr {$coreb_y - 0.3}]] {
     stack $x [track_b VSS] 2 4
 }
