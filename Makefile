@@ -45,7 +45,8 @@ build/layout/kemscfilter.gds: $(LEAVES:%=build/layout/%.gds)
 # ============================================================================
 # Set-up, main job, tests and sign-off
 # ============================================================================
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# A .snippet.toml is a fragment of another configuration, not one to run.
+CONFIGS := $(filter-out %.limits.toml %.snippet.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps main test pytest signoff
 deps:
@@ -182,12 +183,50 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: signoff_runs crossings clkgen2_load accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
 	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
 	done)
+
+# The clock generator with kemscfilter2's two switch rows (clkgen2) beside
+# the one row of kemscfilter (clkgen), extracted and on the schematic, at
+# the rows' corners, the three corners and the crossings; then phases2, the
+# phases on the whole kemscfilter2 with every leaf extracted. The scratch
+# configurations add the clock generator's rows to kemscfilter2.toml, and
+# the crossings to that.
+CLOCK2_CONFIG    := build/runs/kemscfilter2_clock.toml
+CLOCK2_CROSSINGS := build/runs/crossings2_clock.toml
+CLOCK2_AT         = "--corner ff --at temp=-40" "--corner ss --at temp=125" \
+                    "--corner tt$(,)ss$(,)ff" "--corner $(CLKGEN_CROSSINGS)"
+CLOCK2_CELLS      = sed -n 2p $$(ls $(1)/spec/*/*/cells.spice | head -n 1)
+
+$(CLOCK2_CONFIG): signoff/kemscfilter2.toml signoff/kemscfilter2_clock.snippet.toml
+	@mkdir -p $(@D)
+	cat $^ > $@
+	signoff validate $@
+
+$(CLOCK2_CROSSINGS): benches/crossings.toml $(CLOCK2_CONFIG)
+	sed 's|^include = .*|include = "$(CLOCK2_CONFIG)"|' $< > $@
+	signoff validate $@
+
+clkgen2_load: netlist layout $(CLOCK2_CROSSINGS)
+	$(call record, \
+	  echo "clkgen: benches/clkgen.sp$(,) one switch row and 20 fF routes (benches/crossings.toml on kemscfilter.toml)"; \
+	  echo "clkgen2: benches/clkgen2.sp$(,) two switch rows and 40 fF routes ($(CLOCK2_CROSSINGS))"; \
+	  run=0; \
+	  for at in $(CLOCK2_AT); do \
+	    for view in "" --schematic; do \
+	      run=$$((run + 1)); \
+	      out=build/runs/clkgen2_load/$$run; \
+	      $(call simulate,benches/crossings.toml clkgen $$at $$view --out $$out.clkgen -j 2) || exit 1; \
+	      $(call simulate,$(CLOCK2_CROSSINGS) clkgen2 $$at $$view --out $$out.clkgen2 -j 2) || exit 1; \
+	      echo "cells.spice: $$($(call CLOCK2_CELLS,$$out.clkgen2))"; \
+	    done; \
+	  done; \
+	  $(call simulate,$(CLOCK2_CROSSINGS) phases2 --corner ss_hot$(,)ff_cold --out build/runs/clkgen2_load/phases2 -j 2) || exit 1; \
+	  echo "cells.spice: $$(grep -h '^\* kemscfilter_' build/runs/clkgen2_load/phases2/spec/phases2/ss_hot*/cells.spice | tr '\n' ' ')")
 
 # Long benches at the settings that they had before (reltol 1e-3, a 2 ns
 # step), at the decks' own and at a reference (reltol 1e-5, 2 ns): tt, and
