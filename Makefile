@@ -195,11 +195,15 @@ crossings: netlist layout
 # the rows' corners, the three corners and the crossings; then phases2, the
 # phases on the whole kemscfilter2 with every leaf extracted. The scratch
 # configurations add the clock generator's rows to kemscfilter2.toml, and
-# the crossings to that.
+# the crossings to that. Every corner is given its own temperature with
+# --at, because clkgen2's rows would otherwise run each corner at both of
+# their temperatures.
 CLOCK2_CONFIG    := build/runs/kemscfilter2_clock.toml
 CLOCK2_CROSSINGS := build/runs/crossings2_clock.toml
-CLOCK2_AT         = "--corner ff --at temp=-40" "--corner ss --at temp=125" \
-                    "--corner tt$(,)ss$(,)ff" "--corner $(CLKGEN_CROSSINGS)"
+CLOCK2_AT        := "--corner ff --at temp=-40" "--corner ss --at temp=125" \
+                    "--corner tt --at temp=27" \
+                    "--corner ss$(,)ff_cold$(,)ss_passive_low --at temp=-40" \
+                    "--corner ff$(,)ss_hot$(,)ff_low_hot$(,)ff_passive_high --at temp=125"
 CLOCK2_CELLS      = sed -n 2p $$(ls $(1)/spec/*/*/cells.spice | head -n 1)
 
 $(CLOCK2_CONFIG): signoff/kemscfilter2.toml signoff/kemscfilter2_clock.snippet.toml
