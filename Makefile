@@ -192,7 +192,8 @@ crossings: netlist layout
 
 # The clock generator with kemscfilter2's two switch rows (clkgen2) beside
 # the one row of kemscfilter (clkgen), extracted and on the schematic, at
-# the rows' corners, the three corners and the crossings; then phases2, the
+# the rows' corners, the three corners and the crossings; clkgen2 with its
+# phase routes raised from 40 to 100 fF at ss and 125 C; then phases2, the
 # phases on the whole kemscfilter2 with every leaf extracted. The scratch
 # configurations add the clock generator's rows to kemscfilter2.toml, and
 # the crossings to that. Every corner is given its own temperature with
@@ -218,7 +219,8 @@ $(CLOCK2_CROSSINGS): benches/crossings.toml $(CLOCK2_CONFIG)
 clkgen2_load: netlist layout $(CLOCK2_CROSSINGS)
 	$(call record, \
 	  echo "clkgen: benches/clkgen.sp$(,) one switch row and 20 fF routes (benches/crossings.toml on kemscfilter.toml)"; \
-	  echo "clkgen2: benches/clkgen2.sp$(,) two switch rows and 40 fF routes ($(CLOCK2_CROSSINGS))"; \
+	  echo "clkgen2: benches/clkgen2.sp$(,) two switch rows and 40 fF routes ($(CLOCK2_CROSSINGS))$(,) or croute each"; \
+	  echo "phases2: benches/phases2.sp$(,) the whole kemscfilter2 with its routes estimated"; \
 	  run=0; \
 	  for at in $(CLOCK2_AT); do \
 	    for view in "" --schematic; do \
@@ -229,6 +231,7 @@ clkgen2_load: netlist layout $(CLOCK2_CROSSINGS)
 	      echo "cells.spice: $$($(call CLOCK2_CELLS,$$out.clkgen2))"; \
 	    done; \
 	  done; \
+	  $(call simulate,$(CLOCK2_CONFIG) clkgen2 --corner ss --at temp=125 --at croute=40f$(,)60f$(,)80f$(,)100f --out build/runs/clkgen2_load/croute -j 2) || exit 1; \
 	  $(call simulate,$(CLOCK2_CROSSINGS) phases2 --corner ss_hot$(,)ff_cold --out build/runs/clkgen2_load/phases2 -j 2) || exit 1; \
 	  echo "cells.spice: $$(grep -h '^\* kemscfilter_' build/runs/clkgen2_load/phases2/spec/phases2/ss_hot*/cells.spice | tr '\n' ' ')")
 

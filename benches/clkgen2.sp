@@ -54,10 +54,11 @@ xd2cb   rowb  phi2b  rowb  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xd2xb   rowb  phi2b  rowb  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * routes to both rows, estimated in kemscfilter2's top
-cw_phi1   phi1    vss    40f
-cw_phi1b  phi1b   vss    40f
-cw_phi2   phi2    vss    40f
-cw_phi2b  phi2b   vss    40f
+.param croute = 40f
+cw_phi1   phi1    vss    {croute}
+cw_phi1b  phi1b   vss    {croute}
+cw_phi2   phi2    vss    {croute}
+cw_phi2b  phi2b   vss    {croute}
 
 .tran 0.1n {tstart+4*period}
 .save v(phi1) v(phi1b) v(phi2) v(phi2b) i(vdd)
