@@ -168,6 +168,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | en_edges | runs/en_edges.txt | EN falling and rising at eight points of a clock period, TM low and high, ff 1.98 V -40 C, extracted clock generator |
 | accuracy | runs/accuracy.txt | every long bench at tt, and step and pd at every corner, at the old settings (reltol 1e-3, 2 ns), the decks' own and a reference (reltol 1e-5, 2 ns), figure by figure with the CPU time of each run |
 | startup | runs/startup.txt | a 10 us supply ramp with EN tied high, with EN and TM tied high, and with EN rising 20 us later, at ff 1.98 V -40 C and ss 1.62 V 125 C |
+| clkgen2_load | runs/clkgen2_load.txt | clkgen and clkgen2 at tt, ss, ff and the crossings, schematic and extracted; clkgen2 with 40 to 100 fF phase routes at ss 1.62 V 125 C; phases2 at ss 1.62 V 125 C and ff 1.98 V -40 C |
 
 ## 5 Benches
 
@@ -188,6 +189,8 @@ loads VOUT with 10 pF.
 | margin | Vds - Vdsat of every buffer and bias device | none (design run) |
 | startup | for EN tied high, EN and TM tied high, or EN rising 20 us after a 10 us supply ramp: the phase release, smallest gap, shortest phase pulse and the time until VOUT stays within 1 mV of VIN (from `kemscfilter.startup`) | none (design run) |
 | clkgen | gap_ns, dead_ns, lag_ns, test-mode levels, idd_ua | none (design run) |
+| clkgen2 | as clkgen, loaded by both switch rows of kemscfilter2 and its phase routes (croute, 40 fF unless given) | clkgen2_gap, clkgen2_dead (kemscfilter2's own) |
+| phases2 | gap_ns and dead_ns of the phases on the whole kemscfilter2 | none (design run) |
 | clkgen_pd | idd_pd_ua with EN = 0 and CLK running, wake_us and its RC part rc_us, hold and power-down levels | none (design run) |
 | en_edge | hold_ns, wake_us, gap and overlap of each of the first four cycles after the release, pulse_ns (from `kemscfilter.edges`) | none (design run) |
 | core | f3db_err_pct and alpha of the core alone, ideal phases, X loaded by the closed buffer and bias (schematics) of the same corner into 10 pF | core_f3db |

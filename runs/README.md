@@ -41,6 +41,13 @@ schematic.
   others the extracted cell) and en_edges (extracted cell).
 - The buffer and bias with EN on their schematics, made before they were
   drawn: bias_buffer_pd (its loop runs the extracted cells).
+- The clock generator alone, extracted or from its schematic as each
+  command line and the cells.spice line after it say: clkgen2_load, with
+  the one-row load of benches/clkgen.sp beside the two-row load of
+  benches/clkgen2.sp. Its phases2 runs simulate the whole kemscfilter2 with
+  every leaf extracted and its routes estimated. The clock generator has no
+  resistor or capacitor in its delay path, so the crossings with res and
+  cap low or high read as ss at -40 C and ff at 125 C.
 
 `signoff sim` judges a row at every corner that it runs, whatever corners
 the row names. In ibias.txt the line "row idd_pd, missed" is the ff figure
