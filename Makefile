@@ -182,12 +182,53 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: kemscfilter2_typical kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes routes2 fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: kemscfilter2_typical kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings clkgen2_load accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes routes2 fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
 	  $(call simulate,benches/crossings.toml margin --corner $$corner --at vin=0.2$(,)0.6 --schematic --out build/runs/margin.$$corner -j 2) || exit 1; \
 	done)
+
+# The clock generator with kemscfilter2's two switch rows (clkgen2) beside
+# the one row of kemscfilter (clkgen), extracted and on the schematic, at
+# the rows' corners, the three corners and the crossings; clkgen2 with its
+# phase routes raised from 40 to 100 fF at ss and 125 C; then phases2, the
+# phases on the whole kemscfilter2 with every leaf extracted. The scratch
+# configuration adds the crossings to kemscfilter2.toml. Every corner is
+# given its own temperature with
+# --at, because clkgen2's rows would otherwise run each corner at both of
+# their temperatures.
+CLOCK2_CONFIG    := signoff/kemscfilter2.toml
+CLOCK2_CROSSINGS := build/runs/crossings2_clock.toml
+CLOCK2_AT        := "--corner ff --at temp=-40" "--corner ss --at temp=125" \
+                    "--corner tt --at temp=27" \
+                    "--corner ss$(,)ff_cold$(,)ss_passive_low --at temp=-40" \
+                    "--corner ff$(,)ss_hot$(,)ff_low_hot$(,)ff_passive_high --at temp=125"
+CLOCK2_CELLS      = sed -n 2p $$(ls $(1)/spec/*/*/cells.spice | head -n 1)
+
+$(CLOCK2_CROSSINGS): benches/crossings.toml $(CLOCK2_CONFIG)
+	@mkdir -p $(@D)
+	sed 's|^include = .*|include = "$(CLOCK2_CONFIG)"|' $< > $@
+	signoff validate $@
+
+clkgen2_load: netlist layout $(CLOCK2_CROSSINGS)
+	$(call record, \
+	  echo "clkgen: benches/clkgen.sp$(,) one switch row and 20 fF routes (benches/crossings.toml on kemscfilter.toml)"; \
+	  echo "clkgen2: benches/clkgen2.sp$(,) two switch rows and 40 fF routes ($(CLOCK2_CROSSINGS))$(,) or croute each"; \
+	  echo "phases2: benches/phases2.sp$(,) the whole kemscfilter2 with its routes estimated"; \
+	  run=0; \
+	  for at in $(CLOCK2_AT); do \
+	    for view in "" --schematic; do \
+	      run=$$((run + 1)); \
+	      out=build/runs/clkgen2_load/$$run; \
+	      $(call simulate,benches/crossings.toml clkgen $$at $$view --out $$out.clkgen -j 2) || exit 1; \
+	      $(call simulate,$(CLOCK2_CROSSINGS) clkgen2 $$at $$view --out $$out.clkgen2 -j 2) || exit 1; \
+	      echo "cells.spice: $$($(call CLOCK2_CELLS,$$out.clkgen2))"; \
+	    done; \
+	  done; \
+	  $(call simulate,$(CLOCK2_CONFIG) clkgen2 --corner ss --at temp=125 --at croute=40f$(,)60f$(,)80f$(,)100f --out build/runs/clkgen2_load/croute -j 2) || exit 1; \
+	  $(call simulate,$(CLOCK2_CROSSINGS) phases2 --corner ss_hot$(,)ff_cold --out build/runs/clkgen2_load/phases2 -j 2) || exit 1; \
+	  echo "cells.spice: $$(grep -h '^\* kemscfilter_' build/runs/clkgen2_load/phases2/spec/phases2/ss_hot*/cells.spice | tr '\n' ' ')")
 
 # Long benches at the settings that they had before (reltol 1e-3, a 2 ns
 # step), at the decks' own and at a reference (reltol 1e-5, 2 ns): tt, and
