@@ -34,7 +34,7 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 | Cell | Ports | Contents |
 |------|-------|----------|
 | kemscfilter_clkgen | CLK TM EN PHI1 PHI1B PHI2 PHI2B VDD VSS | clock gate on EN, cross-coupled NOR2 pair with long-L delay inverters, hold gating from TM and EN, phase drivers and complement inverters, RC wake delay with a release latched on a CLK rise, power-on hold of the wake delay |
-| kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, three half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
+| kemscfilter_core | VIN X PHI1 PHI1B PHI2 PHI2B VSS | S1 and S2 of two 0.42 um fingers each, four half-size dummies, C1 = 2 and C2 = 30 MIM units, 28 dummy units |
 | kemscfilter_buffer | INP INN OUT VBP EN VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor, power-down pull-downs on STAGE1 and OUT |
 | kemscfilter_bias | IBIAS EN VBP VDD VSS | PMOS diode and an RC filter on VBP, IBIAS pass switch and clamp, VBP pull-up for power-down |
 | kemscfilter | VIN VOUT CLK TM EN IBIAS VDD VSS | the four leaves and the routes between them |
@@ -47,7 +47,8 @@ bench can break the loop. The top level ties INN to OUT beside the buffer.
 Charge injection is cancelled over a whole clock cycle, not only at the
 opening edge. S2 joins two floating capacitors, so it draws its gate charge
 from both when it closes and returns it to both when it opens. It has a
-half-size dummy on CTOP and another on X, and S1 has one on CTOP. All seven
+half-size dummy on CTOP and another on X, and S1 has one on either side,
+because in kemscfilter2 core B's S1 joins two floating nodes too. All eight
 devices are 0.42 um instances in one model bin, and the dummies are driven by
 complements that lag their phases at both edges. Every parasitic on CTOP and X
 (junctions, the buffer gate, the wire to it) is counted in alpha, because no

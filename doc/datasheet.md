@@ -40,7 +40,7 @@ The leaves are listed below.
 | Cell | Contents |
 |------|----------|
 | kemscfilter_clkgen | clock gate, cross-coupled NOR2 pair with long-L delay inverters, hold gating for TM and power-down, RC wake delay, phase drivers and lagging complements |
-| kemscfilter_core | S1 and S2 of two 0.42 um nfet_01v8 fingers each, three 0.42 um dummies, C1 = 2 and C2 = 30 cap_mim_m3_1 units of 10 x 10 um in a 6 x 10 array with a dummy ring |
+| kemscfilter_core | S1 and S2 of two 0.42 um nfet_01v8 fingers each, four 0.42 um dummies, C1 = 2 and C2 = 30 cap_mim_m3_1 units of 10 x 10 um in a 6 x 10 array with a dummy ring |
 | kemscfilter_buffer | pfet_01v8_lvt input pair (W L = 30 um2 per side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of five MIM units with a res_high_po_0p35 nulling resistor, power-down pull-downs on STAGE1 and OUT |
 | kemscfilter_bias | pfet_01v8_lvt diode at IBIAS, an RC filter on VBP, and the power-down pass switch, IBIAS clamp and VBP pull-up |
 
