@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kemscfilter import pole
+from kemscfilter import plot, pole, pole2
 from kemscfilter.waveform import MeasureError, print_report
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<params>(?: \w+=\S+?)*): (?P<figures>.+)$")
@@ -59,11 +59,48 @@ def column(runs, kind, name):
         raise MeasureError(f"a run has no {name}") from None
 
 
+def model_run(model, runs, bench):
+    """The model's run at the corner of every run of a curve."""
+    corners = sorted({run["corner"] for run in runs})
+    if len(corners) != 1:
+        raise MeasureError(f"the runs of the curve are at corners {', '.join(corners)}, not one")
+    found = [run for run in model if run["corner"] == corners[0]]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} {bench} runs at {corners[0]}, one is needed")
+    return found[0]
+
+
 def sampled_gain_db(ratio, alpha):
     """Sampled-domain magnitude of v[n+1] = p v[n] + (1 - p) u[n]."""
     share = alpha / (1 + alpha)
     response = (1 - share) / np.abs(1 - share * np.exp(-2j * np.pi * np.asarray(ratio)))
     return 20 * np.log10(response)
+
+
+def sampled_gain2_db(ratio, a1, a2):
+    """Sampled-domain magnitude of the two-section recursion of a1 and a2."""
+    return 20 * np.log10(np.abs(pole2.response(a1, a2, ratio)))
+
+
+def gain_table(runs, model_coefficients=None):
+    """Lines of each sweep2 run's gain against the equation and the model."""
+    equation = pole2.coefficients(pole.ALPHA_DRAWN)
+    names = ["ratio", "measured_db", "equation_db", "less_equation_db"]
+    if model_coefficients is not None:
+        names += ["model_db", "less_model_db"]
+    widths = [max(len(name), 8) for name in names]
+    lines = ["  ".join(f"{name:>{width}}" for name, width in zip(names, widths))]
+    for run in sorted(runs, key=lambda run: column([run], "params", "ratio")[0]):
+        ratio = run["params"]["ratio"]
+        gain = run["figures"]["gain_db"]
+        expected = sampled_gain2_db(ratio, *equation)
+        values = [gain, expected, gain - expected]
+        if model_coefficients is not None:
+            modelled = sampled_gain2_db(ratio, *model_coefficients)
+            values += [modelled, gain - modelled]
+        texts = [f"{ratio:g}", *(f"{value:.3f}" for value in values)]
+        lines.append("  ".join(f"{text:>{width}}" for text, width in zip(texts, widths)))
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -96,8 +133,9 @@ def tuning_figure(runs, output):
     pyplot.close(figure)
 
 
-def response_figure(runs, output, fclk, model_alpha=None):
-    """Sampled-domain gain of a transistor tone sweep, with the model's pole."""
+def magnitude_figure(runs, output, fclk, lines, title, note=None):
+    """Sampled-domain gain of a transistor tone sweep over the given lines,
+    each a gain function of the ratio, a label and a style."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -108,45 +146,78 @@ def response_figure(runs, output, fclk, model_alpha=None):
     tones = np.geomspace(1e-3 * fclk, 0.5 * fclk, 200)
 
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6), dpi=100)
-    axes.semilogx(1e-3 * tones, sampled_gain_db(tones / fclk, pole.ALPHA_DRAWN), color="0.5",
-                  lw=1, label="equation, alpha 15")
-    if model_alpha is not None:
-        axes.semilogx(1e-3 * tones, sampled_gain_db(tones / fclk, model_alpha), color="C3",
-                      lw=1, ls="--", label=f"model, alpha {model_alpha:.3f}")
+    for gain_of_ratio, label, style in lines:
+        axes.semilogx(1e-3 * tones, gain_of_ratio(tones / fclk), lw=1, label=label, **style)
     axes.semilogx(1e-3 * ftone[order], gain[order], "o", color="C0", ms=4,
                   label="transistors, tone sweep")
     axes.set_xlabel("tone (kHz)")
     axes.set_ylabel("gain at the samples (dB)")
-    axes.set_title(f"Magnitude response at a {1e-6 * fclk:g} MHz clock", fontsize=10)
+    axes.set_title(title, fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
+    plot.finish(figure, output, note)
     pyplot.close(figure)
+
+
+def response_figure(runs, output, fclk, model_alpha=None, note=None):
+    """Sampled-domain gain of a transistor tone sweep, with the model's pole."""
+    lines = [(lambda ratio: sampled_gain_db(ratio, pole.ALPHA_DRAWN), "equation, alpha 15",
+              {"color": "0.5"})]
+    if model_alpha is not None:
+        lines.append((lambda ratio: sampled_gain_db(ratio, model_alpha),
+                      f"model, alpha {model_alpha:.3f}", {"color": "C3", "ls": "--"}))
+    magnitude_figure(runs, output, fclk, lines,
+                     f"Magnitude response at a {1e-6 * fclk:g} MHz clock", note=note)
+
+
+def response2_figure(runs, output, fclk, model_coefficients=None, note=None):
+    """kemscfilter2's sampled-domain gain of a transistor tone sweep, with the
+    model's recursion."""
+    a1, a2 = pole2.coefficients(pole.ALPHA_DRAWN)
+    lines = [(lambda ratio: sampled_gain2_db(ratio, a1, a2), "equation, alpha 15",
+              {"color": "0.5"})]
+    if model_coefficients is not None:
+        model_a1, model_a2 = model_coefficients
+        lines.append((lambda ratio: sampled_gain2_db(ratio, model_a1, model_a2),
+                      f"model, a1 {model_a1:.4f}, a2 {model_a2:.4f}", {"color": "C3", "ls": "--"}))
+    magnitude_figure(runs, output, fclk, lines,
+                     f"kemscfilter2 magnitude response at a {1e-6 * fclk:g} MHz clock", note=note)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kemscfilter.curves",
                                      description="Datasheet curves from signoff sim logs.")
-    parser.add_argument("kind", choices=("tuning", "response"))
+    parser.add_argument("kind", choices=("tuning", "response", "response2"))
     parser.add_argument("log", help="output of signoff sim")
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--fclk", type=float, default=1e6, help="response: clock (Hz)")
     parser.add_argument("--model-log", help="response: signoff sim output of the agree bench, "
-                        "whose alpha_eff is the model's pole")
+                        "whose alpha_eff is the model's pole; response2: of the agree2 bench, "
+                        "whose model_a1 and model_a2 are the model's recursion")
+    parser.add_argument("--note", help="line at the foot of the figure naming its runs")
     arguments = parser.parse_args(argv)
 
     def lines():
         if arguments.kind == "tuning":
             runs = read_runs(arguments.log, "step")
             tuning_figure(runs, arguments.output)
-        else:
+        elif arguments.kind == "response":
             runs = read_runs(arguments.log, "sweep")
             alpha = None
             if arguments.model_log:
-                model = read_runs(arguments.model_log, "agree")
-                alpha = column(model, "figures", "alpha_eff")[0]
-            response_figure(runs, arguments.output, arguments.fclk, alpha)
+                model = model_run(read_runs(arguments.model_log, "agree"), runs, "agree")
+                alpha = column([model], "figures", "alpha_eff")[0]
+            response_figure(runs, arguments.output, arguments.fclk, alpha, arguments.note)
+        else:
+            runs = read_runs(arguments.log, "sweep2")
+            coefficients = None
+            if arguments.model_log:
+                model = model_run(read_runs(arguments.model_log, "agree2"), runs, "agree2")
+                coefficients = (column([model], "figures", "model_a1")[0],
+                                column([model], "figures", "model_a2")[0])
+            table = gain_table(runs, coefficients)
+            response2_figure(runs, arguments.output, arguments.fclk, coefficients, arguments.note)
+            return [f"{arguments.output}: {len(runs)} runs", *table]
         return [f"{arguments.output}: {len(runs)} runs"]
 
     return print_report(lines)

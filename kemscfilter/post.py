@@ -27,6 +27,7 @@ SWEEP_SAMPLES = 200
 # window after TONE2_SETTLE cycles at alpha 15 and 1.1e-4 at alpha 15.75.
 TONE2_HOLD    = 150      # clocked cycles at the first DC level
 TONE2_SETTLE  = 400      # cycles from the tone start to the DFT
+SWEEP2_SETTLE = 400      # cycles from the tone start to the DFT
 
 
 # ----------------------------------------------------------------------------
@@ -149,6 +150,11 @@ def fit_step(path, vdd=None, fclk=None, phase=1):
 
 def measure_step2(path, vdd=None, fclk=None):
     """Figures of two sections in cascade from VOUT at the end of phi1."""
+    return fit_step2(path, vdd, fclk)[0]
+
+
+def fit_step2(path, vdd=None, fclk=None):
+    """Figures of two sections in cascade, and the record with the fitted samples."""
     record = step_samples(path, vdd, fclk, 1)
     a1, a2, vout_final = pole2.fit_recursion(record["samples"])
     check_direction(record, vout_final)
@@ -169,7 +175,16 @@ def measure_step2(path, vdd=None, fclk=None):
         figures["alpha_a"], figures["alpha_b"] = pole2.section_ratios(a1, a2)
     except MeasureError:
         pass
-    return {**figures, **clock_figures(record)}
+    fit = {
+        "data":         record["data"],
+        "time_step":    record["time_step"],
+        "instants":     record["instants"],
+        "samples":      record["samples"],
+        "a1":           a1,
+        "a2":           a2,
+        "vout_final":   vout_final,
+    }
+    return {**figures, **clock_figures(record)}, fit
 
 
 # ----------------------------------------------------------------------------
@@ -312,16 +327,20 @@ def measure_tone2(path, vdd=None, fclk=None):
 # Sweep
 # ----------------------------------------------------------------------------
 
-def measure_sweep(path, vdd=None, fclk=None, ratio=None):
-    """Sampled-domain gain at one tone, ratio being tone cycles per clock cycle."""
+def measure_sweep(path, vdd=None, fclk=None, ratio=None, settle=SWEEP_SETTLE):
+    """Sampled-domain gain at one tone, ratio being tone cycles per clock cycle.
+
+    settle counts the ends of phi1 from the start of the record to the DFT
+    window.
+    """
     if ratio is None:
         raise MeasureError("no tone ratio, set SIGNOFF_RATIO")
     data, level, ends, period = clocked_record(path, vdd, fclk)
     time, vin, vout = data["time"], data["vin"], data["vout"]
 
-    window = ends[SWEEP_SETTLE:SWEEP_SETTLE + SWEEP_SAMPLES]
+    window = ends[settle:settle + SWEEP_SAMPLES]
     if len(window) < SWEEP_SAMPLES:
-        raise MeasureError(f"the record ends before {SWEEP_SETTLE + SWEEP_SAMPLES} "
+        raise MeasureError(f"the record ends before {settle + SWEEP_SAMPLES} "
                            "cycles of tone")
     amplitude_in = abs(tone.single_bin(clock.sample(time, vin, window), ratio))
     amplitude_out = abs(tone.single_bin(clock.sample(time, vout, window), ratio))
@@ -336,12 +355,18 @@ def measure_sweep(path, vdd=None, fclk=None, ratio=None):
     }
 
 
+def measure_sweep2(path, vdd=None, fclk=None, ratio=None):
+    """Sampled-domain gain of two sections in cascade at one tone."""
+    return measure_sweep(path, vdd, fclk, ratio, settle=SWEEP2_SETTLE)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 MEASURES = {"step": measure_step, "core": measure_step, "tone": measure_tone,
-            "sweep": measure_sweep, "step2": measure_step2, "tone2": measure_tone2}
+            "sweep": measure_sweep, "step2": measure_step2, "tone2": measure_tone2,
+            "sweep2": measure_sweep2}
 
 
 def one_line(error):
@@ -387,8 +412,8 @@ def print_figures(label, measure):
 
 def main(argv=None):
     parser = Parser(prog="python3 -m kemscfilter.post",
-                    description="Print the figures of a step, core, tone, sweep, step2 or "
-                                "tone2 bench run.")
+                    description="Print the figures of a step, core, tone, sweep, step2, "
+                                "tone2 or sweep2 bench run.")
     parser.add_argument("bench", choices=sorted(MEASURES))
     parser.add_argument("--dir", help="run folder holding BENCH.dat (default $SIGNOFF_DIR)")
     parser.add_argument("--phase", type=int, choices=(1, 2), default=1,
@@ -401,7 +426,7 @@ def main(argv=None):
         fclk = environment_value("SIGNOFF_FCLK")
         if arguments.bench in ("tone", "tone2", "step2"):
             options = {}
-        elif arguments.bench == "sweep":
+        elif arguments.bench in ("sweep", "sweep2"):
             options = {"ratio": environment_value("SIGNOFF_RATIO")}
         else:
             options = {"phase": arguments.phase}

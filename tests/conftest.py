@@ -323,6 +323,27 @@ def sweep_record(path, fclk=1e6, ratio=0.05, amplitude=0.1, gain_db=-6.0, phase=
     return write_record(path, columns)
 
 
+def sweep2_record(path, fclk=1e6, ratio=0.05, amplitude=0.1, sections=((1, 15), (1, 15)),
+                  cycles=602, max_step=None):
+    """A tone from the clock start through cascaded charge-sharing sections,
+    every node starting at 0.4 V as test mode leaves it."""
+    clock = Clock(fclk, cycles)
+    time = clock.grid(points_per_cycle=40, max_step=max_step)
+
+    def vin_at(when):
+        angle = 2 * np.pi * ratio * fclk * (when - clock.release)
+        return 0.4 + amplitude * np.where(when >= clock.release, np.sin(angle), 0.0)
+
+    columns = {
+        "time": time,
+        "vin":  vin_at(time),
+        "vout": held_output(clock, time, vin_at(clock.phi1_fall), 0.4, sections, None, 0.0, None),
+        "phi1": clock.phase(1, time),
+        "phi2": clock.phase(2, time),
+    }
+    return write_record(path, columns)
+
+
 @pytest.fixture
 def step_file(tmp_path):
     def make(name="step.dat", **options):
@@ -355,4 +376,11 @@ def tone2_file(tmp_path):
 def sweep_file(tmp_path):
     def make(name="sweep.dat", **options):
         return sweep_record(tmp_path / name, **options)
+    return make
+
+
+@pytest.fixture
+def sweep2_file(tmp_path):
+    def make(name="sweep2.dat", **options):
+        return sweep2_record(tmp_path / name, **options)
     return make

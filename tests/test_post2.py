@@ -1,5 +1,5 @@
 # ============================================================================
-# test_post2.py  step2 and tone2 figures of two sections in cascade
+# test_post2.py  step2, tone2 and sweep2 figures of two sections in cascade
 # ============================================================================
 import os
 import shutil
@@ -232,6 +232,54 @@ def test_tone_clock_rate_against_signoff(tone2_file):
 
 
 # ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def sampled_gain_db(ratio, alpha=15):
+    return 20 * np.log10(abs(pole2.response(*pole2.coefficients(alpha), ratio)))
+
+
+@pytest.mark.parametrize("ratio, gain_db", [(0.01, -9.595), (0.2, -50.786)])
+def test_known_sweep2_gain(sweep2_file, ratio, gain_db):
+    assert sampled_gain_db(ratio) == pytest.approx(gain_db, abs=1e-3)
+    figures = post.measure_sweep2(sweep2_file(ratio=ratio), ratio=ratio)
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures["ftone_hz"] == pytest.approx(ratio * 1e6, rel=1e-6)
+
+
+def test_sweep2_needs_its_own_settling(sweep2_file):
+    # 100 cycles, the single pole's settling, leave the slow pole's start
+    # in the window.
+    path = sweep2_file(ratio=0.01)
+    short = post.measure_sweep(path, ratio=0.01)
+    assert abs(short["gain_db"] - sampled_gain_db(0.01)) > 0.03
+
+
+def test_sweep2_of_other_sections(sweep2_file):
+    figures = post.measure_sweep2(sweep2_file(ratio=0.05, sections=sections(7.5, 7.5)), ratio=0.05)
+    assert figures["gain_db"] == pytest.approx(sampled_gain_db(0.05, 7.5), abs=0.01)
+    assert figures["gain_db"] > sampled_gain_db(0.05) + 5
+
+
+@pytest.mark.parametrize("cycles, message", [(302, "600 cycles of tone"), (598, "600 cycles of tone")],
+                         ids=["single-pole-length", "one-cycle-short"])
+def test_sweep2_cut_short(sweep2_file, cycles, message):
+    with pytest.raises(MeasureError, match=message):
+        post.measure_sweep2(sweep2_file(cycles=cycles), ratio=0.05)
+
+
+def test_sweep2_ratio_without_whole_periods(sweep2_file):
+    # 0.002 puts 0.4 tone periods in 200 samples
+    with pytest.raises(MeasureError, match="one DFT bin"):
+        post.measure_sweep2(sweep2_file(ratio=0.002), ratio=0.002)
+
+
+def test_sweep2_at_the_wrong_ratio_is_caught(sweep2_file):
+    with pytest.raises(MeasureError, match="no tone in vin"):
+        post.measure_sweep2(sweep2_file(ratio=0.1), ratio=0.05)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -265,16 +313,31 @@ def test_command_line_tone2(tone2_file):
     assert float(values["atten_db"]) == pytest.approx(59.74, abs=0.05)
 
 
-@pytest.mark.parametrize("bench", ["step2", "tone2"])
+@pytest.mark.parametrize("bench", ["step2", "tone2", "sweep2"])
 @pytest.mark.parametrize("case", ["absent.dat", "empty.dat", "garbled.dat", "nan.dat"])
 def test_command_line_failure(tmp_path, bench, case):
     if (CASES / case).exists():
         shutil.copy(CASES / case, tmp_path / f"{bench}.dat")
-    result = run(bench, tmp_path)
+    result = run(bench, tmp_path, SIGNOFF_RATIO="0.05")
     assert result.returncode != 0
     assert len(result.stdout.splitlines()) == 1
     assert result.stdout.startswith("Error: ")
     assert " = " not in result.stdout
+
+
+def test_command_line_sweep2(sweep2_file):
+    path = sweep2_file(ratio=0.02)
+    result = run("sweep2", path.parent, SIGNOFF_VDD="1.8", SIGNOFF_RATIO="0.02")
+    assert result.returncode == 0, result.stdout
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["gain_db"]) == pytest.approx(sampled_gain_db(0.02), abs=0.01)
+
+
+def test_command_line_sweep2_without_ratio(sweep2_file):
+    path = sweep2_file()
+    result = run("sweep2", path.parent)
+    assert result.returncode != 0
+    assert result.stdout.startswith("Error: no tone ratio")
 
 
 def test_command_line_reads_its_own_record(tone2_file):

@@ -149,6 +149,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | signoff_runs | runs/signoff_runs.txt | `signoff run -v` on every configuration, with its time; the figures of the datasheet |
 | crossings | runs/crossings.txt | step, testmode, loop, clkgen and margin at ss 1.62 V 125 C; ff 1.62 V 125 C; ff 1.98 V -40 C; ss with res and cap low; ff with res and cap high |
 | curves | runs/curves.txt | step at 0.25 to 2 MHz and a tone sweep at 1 MHz, typical; the datasheet's curves |
+| curves2 | runs/curves2.txt | kemscfilter2 at tt and 1 MHz: the step, a tone sweep and the model's agreement bench; its step and magnitude response figures in doc/ |
 | model | runs/model.txt | the model benches noise, agree and thd at tt, ss and ff with the CPU time of each |
 | routes | runs/routes.txt | each estimated wire load of the hand-written top against its drawn route |
 | cx_attempts | runs/cx_attempts.txt | the load on X, and two buffer variants that would lower it |

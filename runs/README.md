@@ -39,6 +39,10 @@ schematic.
 - The drawn kemscfilter2 and the leaves at the revision in its first line:
   routes2, the hand-written second-order top's estimates against its
   extracted routes.
+- kemscfilter2 with every leaf extracted and the routes of its hand-written
+  top estimated, at the revision in its first line: curves2, whose step
+  and response figures are doc/kemscfilter2_step.png and
+  doc/kemscfilter2_response.png.
 - The clock generator with EN alone, at the revision in its first line:
   clkgen_pd (its command lines with `--schematic` run the schematic, the
   others the extracted cell) and en_edges (extracted cell).
