@@ -484,8 +484,10 @@ curves: netlist layout
 # recursion. 0.005 is the lowest ratio with a whole tone period in the 200
 # samples, so no point lies below the 3.7 kHz cutoff. The figures are made
 # inside the record, which keeps their f-3dB and each gain against the
-# equation and the model.
-CURVE2_STEP := build/runs/curves2.step/spec/step2/tt_fclk_1000000.0/step2.dat
+# equation and the model. The model's a1 and a2 are read from the agree2
+# run's own log, because signoff sim prints 5 digits.
+CURVE2_STEP  := build/runs/curves2.step/spec/step2/tt_fclk_1000000.0/step2.dat
+CURVE2_MODEL := build/runs/curves2.agree/spec/agree2/tt_fclk_1000000.0/command.log
 CURVE2_NOTE  = make curves2 at revision $(REVISION), tt: transistors, leaves extracted, top routes estimated (kemscfilter2.toml)
 
 .PHONY: curves2
@@ -496,9 +498,8 @@ curves2: netlist layout
 	  $(call simulate,signoff/kemscfilter2.toml sweep2 --corner tt --at ratio=$(SWEEP_RATIOS) --out build/runs/curves2.sweep -j 3); \
 	  cp $(RUNS_LOG) build/runs/curves2.sweep.log; \
 	  $(call simulate,signoff/kemscfilter2.toml agree2 --corner tt --at fclk=1e6 --out build/runs/curves2.agree -j 1); \
-	  cp $(RUNS_LOG) build/runs/curves2.agree.log; \
 	  for command in "plot $(CURVE2_STEP) doc/kemscfilter2_step.png --bench step2 --vdd 1.8 --fclk 1e6" \
-	                 "curves response2 build/runs/curves2.sweep.log doc/kemscfilter2_response.png --fclk 1e6 --model-log build/runs/curves2.agree.log"; do \
+	                 "curves response2 build/runs/curves2.sweep.log doc/kemscfilter2_response.png --fclk 1e6 --model-log $(CURVE2_MODEL)"; do \
 	    echo "$$ $(PYTHON) -m kemscfilter.$$command --note \"$(CURVE2_NOTE)\""; \
 	    $(PYTHON) -m kemscfilter.$$command --note "$(CURVE2_NOTE)" || exit 1; \
 	  done)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kemscfilter import plot, pole, pole2
+from kemscfilter import accuracy, plot, pole, pole2
 from kemscfilter.waveform import MeasureError, print_report
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<params>(?: \w+=\S+?)*): (?P<figures>.+)$")
@@ -68,6 +68,25 @@ def model_run(model, runs, bench):
     if len(found) != 1:
         raise MeasureError(f"{len(found)} {bench} runs at {corners[0]}, one is needed")
     return found[0]
+
+
+def model_coefficients(path):
+    """model_a1 and model_a2 of an agree2 run's own log.
+
+    The command prints them to 8 digits. The signoff sim summary keeps 5,
+    which moves the recursion's cutoff by up to 1.5 %, so it is not read.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    text = path.read_text(errors="replace")
+    if any(line.startswith("Error:") for line in text.splitlines()):
+        raise MeasureError(f"{path} holds an error line, the agree2 run failed")
+    figures = accuracy.read_figures(path)
+    missing = [name for name in ("model_a1", "model_a2") if name not in figures]
+    if missing:
+        raise MeasureError(f"{path} prints no {' and no '.join(missing)}, so it is no agree2 log")
+    return figures["model_a1"], figures["model_a2"]
 
 
 def sampled_gain_db(ratio, alpha):
@@ -192,8 +211,8 @@ def main(argv=None):
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--fclk", type=float, default=1e6, help="response: clock (Hz)")
     parser.add_argument("--model-log", help="response: signoff sim output of the agree bench, "
-                        "whose alpha_eff is the model's pole; response2: of the agree2 bench, "
-                        "whose model_a1 and model_a2 are the model's recursion")
+                        "whose alpha_eff is the model's pole; response2: command.log of an "
+                        "agree2 run, whose model_a1 and model_a2 are the model's recursion")
     parser.add_argument("--note", help="line at the foot of the figure naming its runs")
     arguments = parser.parse_args(argv)
 
@@ -212,12 +231,13 @@ def main(argv=None):
             runs = read_runs(arguments.log, "sweep2")
             coefficients = None
             if arguments.model_log:
-                model = model_run(read_runs(arguments.model_log, "agree2"), runs, "agree2")
-                coefficients = (column([model], "figures", "model_a1")[0],
-                                column([model], "figures", "model_a2")[0])
+                coefficients = model_coefficients(arguments.model_log)
             table = gain_table(runs, coefficients)
             response2_figure(runs, arguments.output, arguments.fclk, coefficients, arguments.note)
-            return [f"{arguments.output}: {len(runs)} runs", *table]
+            heading = f"{arguments.output}: {len(runs)} runs"
+            if coefficients is not None:
+                heading += f", model a1 {coefficients[0]:.8g}, a2 {coefficients[1]:.8g}"
+            return [heading, *table]
         return [f"{arguments.output}: {len(runs)} runs"]
 
     return print_report(lines)

@@ -99,7 +99,7 @@ def test_gain_table():
 def test_response2_is_written(tmp_path):
     output = tmp_path / "response2.png"
     assert curves.main(["response2", str(CASES / "sweep2.log"), str(output),
-                        "--model-log", str(CASES / "agree2.log"), "--note", "test logs"]) == 0
+                        "--model-log", str(CASES / "agree2_command.log"), "--note", "test logs"]) == 0
     assert output.stat().st_size > 1000
 
 
@@ -112,7 +112,7 @@ def test_response2_without_model(tmp_path):
 @pytest.mark.parametrize("kind, log, model", [
     ("response2", "sweep2.log", "agree.log"),
     ("response2", "sweep.log", "agree2.log"),
-    ("response", "sweep.log", "agree2.log"),
+    ("response", "sweep.log", "agree2_command.log"),
 ], ids=["agree-for-agree2", "sweep-for-sweep2", "agree2-for-agree"])
 def test_logs_of_the_other_filter(tmp_path, kind, log, model):
     output = tmp_path / "response.png"
@@ -121,21 +121,40 @@ def test_logs_of_the_other_filter(tmp_path, kind, log, model):
 
 
 def test_model_at_another_corner(tmp_path, capsys):
-    model = tmp_path / "agree2.log"
-    model.write_text((CASES / "agree2.log").read_text().replace("agree2 tt ", "agree2 ss "))
-    output = tmp_path / "response2.png"
-    assert curves.main(["response2", str(CASES / "sweep2.log"), str(output),
+    model = tmp_path / "agree.log"
+    model.write_text((CASES / "agree.log").read_text().replace("agree tt ", "agree ss "))
+    output = tmp_path / "response.png"
+    assert curves.main(["response", str(CASES / "sweep.log"), str(output),
                         "--model-log", str(model)]) == 1
-    assert "0 agree2 runs at tt" in capsys.readouterr().out
+    assert "0 agree runs at tt" in capsys.readouterr().out
     assert not output.exists()
 
 
-def test_model_without_its_coefficients(tmp_path, capsys):
-    model = tmp_path / "agree2.log"
-    model.write_text("agree2 tt fclk=1000000.0: model_f3db_hz=3727.9\n")
-    assert curves.main(["response2", str(CASES / "sweep2.log"), str(tmp_path / "response2.png"),
+def test_model_coefficients_to_eight_digits():
+    a1, a2 = curves.model_coefficients(CASES / "agree2_command.log")
+    assert (a1, a2) == (1.8192318, 0.8229386)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("model_f3db_hz = 3727.9\n", "no model_a1 and no model_a2"),
+    ("model_a1 = 1.8192318\n", "no model_a2"),
+    ("model_a1 = 1.8192318\nmodel_a2 = nan\n", "not"),
+    ("Error: agree2 bench failed (the step did not settle)\n", "error line"),
+], ids=["no-coefficients", "no-a2", "nan", "failed-run"])
+def test_refused_model_log(tmp_path, capsys, text, message):
+    model = tmp_path / "command.log"
+    model.write_text(text)
+    output = tmp_path / "response2.png"
+    assert curves.main(["response2", str(CASES / "sweep2.log"), str(output),
                         "--model-log", str(model)]) == 1
-    assert "no model_a1" in capsys.readouterr().out
+    assert message in capsys.readouterr().out
+    assert not output.exists()
+
+
+def test_missing_model_log(tmp_path, capsys):
+    assert curves.main(["response2", str(CASES / "sweep2.log"), str(tmp_path / "response2.png"),
+                        "--model-log", str(tmp_path / "absent.log")]) == 1
+    assert "does not exist" in capsys.readouterr().out
 
 
 def test_sweep2_run_without_its_ratio(tmp_path, capsys):
