@@ -101,11 +101,11 @@ def sampled_gain2_db(ratio, a1, a2):
     return 20 * np.log10(np.abs(pole2.response(a1, a2, ratio)))
 
 
-def gain_table(runs, model_coefficients=None):
+def gain_table(runs, model=None):
     """Lines of each sweep2 run's gain against the equation and the model."""
     equation = pole2.coefficients(pole.ALPHA_DRAWN)
     names = ["ratio", "measured_db", "equation_db", "less_equation_db"]
-    if model_coefficients is not None:
+    if model is not None:
         names += ["model_db", "less_model_db"]
     widths = [max(len(name), 8) for name in names]
     lines = ["  ".join(f"{name:>{width}}" for name, width in zip(names, widths))]
@@ -114,8 +114,8 @@ def gain_table(runs, model_coefficients=None):
         gain = run["figures"]["gain_db"]
         expected = sampled_gain2_db(ratio, *equation)
         values = [gain, expected, gain - expected]
-        if model_coefficients is not None:
-            modelled = sampled_gain2_db(ratio, *model_coefficients)
+        if model is not None:
+            modelled = sampled_gain2_db(ratio, *model)
             values += [modelled, gain - modelled]
         texts = [f"{ratio:g}", *(f"{value:.3f}" for value in values)]
         lines.append("  ".join(f"{text:>{width}}" for text, width in zip(texts, widths)))
@@ -189,14 +189,14 @@ def response_figure(runs, output, fclk, model_alpha=None, note=None):
                      f"Magnitude response at a {1e-6 * fclk:g} MHz clock", note=note)
 
 
-def response2_figure(runs, output, fclk, model_coefficients=None, note=None):
+def response2_figure(runs, output, fclk, model=None, note=None):
     """kemscfilter2's sampled-domain gain of a transistor tone sweep, with the
     model's recursion."""
     a1, a2 = pole2.coefficients(pole.ALPHA_DRAWN)
     lines = [(lambda ratio: sampled_gain2_db(ratio, a1, a2), "equation, alpha 15",
               {"color": "0.5"})]
-    if model_coefficients is not None:
-        model_a1, model_a2 = model_coefficients
+    if model is not None:
+        model_a1, model_a2 = model
         lines.append((lambda ratio: sampled_gain2_db(ratio, model_a1, model_a2),
                       f"model, a1 {model_a1:.4f}, a2 {model_a2:.4f}", {"color": "C3", "ls": "--"}))
     magnitude_figure(runs, output, fclk, lines,
