@@ -86,14 +86,14 @@ test: pytest signoff
 # ============================================================================
 # Views for the integrator
 # ============================================================================
-# GDS and LEF of the drawn top, its extracted netlist and its schematic
+# GDS and LEF of each drawn top, its extracted netlist and its schematic
 # netlist (the hand-written top without wire loads, with the leaves).
-VIEWS := $(addprefix build/views/kemscfilter,.gds .lef .extracted.spice .schematic.spice)
+VIEWS := $(foreach top,$(TOPS),$(addprefix build/views/$(top),.gds .lef .extracted.spice .schematic.spice))
 
 .PHONY: views
 views: $(VIEWS)
 
-build/views/kemscfilter.gds: build/layout/kemscfilter.gds
+$(TOPS:%=build/views/%.gds): build/views/%.gds: build/layout/%.gds
 	@mkdir -p build/views
 	cp $< $@
 
@@ -103,13 +103,13 @@ $(TOPS:%=build/views/%.lef): build/views/%.lef: build/layout/%.gds layout/%_lef.
 	  > $*_lef.log 2>&1 || { cat $*_lef.log; exit 1; }
 	@grep -q '^END $*$$' $@ || { cat build/layout/$*_lef.log; echo "LEF $@ is incomplete"; exit 1; }
 
-build/views/kemscfilter.extracted.spice: build/layout/kemscfilter.gds build/netlist/kemscfilter.spice
+$(TOPS:%=build/views/%.extracted.spice): build/views/%.extracted.spice: build/layout/%.gds build/netlist/%.spice
 	@mkdir -p build/views
-	signoff extract signoff/kemscfilter_top.toml kemscfilter > build/views/extract.log 2>&1 \
-	  || { cat build/views/extract.log; exit 1; }
-	cp build/extracted/kemscfilter.spice $@
+	signoff extract signoff/$*_top.toml $* > build/views/$*.extract.log 2>&1 \
+	  || { cat build/views/$*.extract.log; exit 1; }
+	cp build/extracted/$*.spice $@
 
-build/views/kemscfilter.schematic.spice: build/netlist/kemscfilter.spice
+$(TOPS:%=build/views/%.schematic.spice): build/views/%.schematic.spice: build/netlist/%.spice
 	@mkdir -p build/views
 	cp $< $@
 

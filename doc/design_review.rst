@@ -409,3 +409,69 @@ extracted unless the entry says otherwise.
        214.8 x 26.2 um.
      - Reading of the datasheet, README, runs/README.md and the clock
        generator's schematic.
+
+4 Findings on the plan of the second-order variant
+==================================================
+
+The plan of kemscfilter2 (two cores in cascade, architecture section 11)
+was reviewed before it was built. DR24 and DR25 below are the findings
+that changed it. The figures come from the runs named beside them, with
+every leaf extracted and the top routes estimated unless the entry says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR24
+     - medium
+     - The single-pole tone schedule settles 100 cycles for each DC level
+       and 80 before the DFT, which suits a 16-cycle pole. kemscfilter2's
+       slow pole has a 42-cycle time constant, and the ideal two-section
+       filter through that schedule reads a DC gain of 0.888 and atten2
+       from 57.4 to 61.1 dB depending on the tone's phase (59.74 dB true).
+     - benches/tone2.sp starts every node at 0.3 V in test mode, holds
+       150 clocked cycles, then steps VIN to 0.4 V and starts the tone at
+       once, and opens the 20-cycle DFT window 400 cycles later. The mean
+       of the window's samples gives the second DC level. The post script
+       (``post tone2``) is tested on the ideal two-section response.
+     - Tests of the post script (tests/test_post2.py): atten_db within
+       0.05 dB of the sampled response (59.74 dB) at four tone phases, and
+       of its own at a ratio error of -5 and +5 %, dc_gain within 1e-4 of
+       one (1.2e-4 at +5 %), a single pole read as 29.7 dB. Row atten2 at every corner
+       (signoff/kemscfilter2.toml); 59.67 dB at tt (runs/kemscfilter2_typical.txt).
+   * - DR25
+     - medium
+     - Repeating every row of the specification on kemscfilter2 (80
+       mismatch samples, tuning, longer tone runs) and adding the
+       power-down rows would take CI from about 21 to about 45 minutes wall
+       on 8 cores.
+     - kemscfilter2's models configuration runs only the rows that measure
+       the variant (f3db2 at every corner and tuning2 at tt, atten2,
+       range2 and tm_offset2 at every corner, and the clock generator's
+       gap and dead time with both switch rows), its analog configuration
+       top_f3db2 on the whole drawn cell. Rows that measure only the
+       shared leaves (phase margin, noise, supply) are not repeated. The
+       2 x 40 mismatch samples are a recorded run, which the README and
+       datasheet name as such.
+     - ``make kemscfilter2_mc`` (runs/kemscfilter2_mc.txt): offset at most
+       +6.83 mV (-40 C, sample 25, sigma 2.84 mV), f-3dB at most +1.02 %
+       (125 C, sample 29). ``make signoff_runs`` (runs/signoff_runs.txt,
+       revision e8c0729, each configuration alone): kemscfilter2.toml
+       382 s wall and 2 452 s CPU, kemscfilter2_top.toml 87 s and 260 s,
+       against 1 302 s and 8 352 s for kemscfilter.toml.
+
+The plan also put the core's VIN-side dummy on the wrong phase (PHI1 in
+place of PHI1B) at about 7/16 of S1's gate charge left on XA each cycle,
+about 1.9 mV of tm_offset2 at ff. The variant run ``make vin_dummy_phase``
+(runs/vin_dummy_phase.txt) does not bear that out: tm_offset2 reads
++1.12 mV on the variant against +1.11 mV on the product at ff, and +0.19
+against +0.29 mV at tt. XA holds the 6 pF of C2, so the charge of a
+0.42 um dummy moves it by well under 0.1 mV. The dummy is kept, because it
+makes core B's S1 cancel over a cycle as S2 does, but neither its
+presence nor its phase is what holds tm_offset2 in its limit.

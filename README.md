@@ -11,8 +11,14 @@ cutoff is
 
 which is 10 275 Hz at a 1 MHz clock. The cutoff depends only on the clock
 and the drawn capacitor ratio, and the design has no trim. EN low powers the
-filter down to leakage, with VOUT held low and X tracking VIN, and `make
-views` writes the integrator's GDS, LEF and netlists.
+filter down to leakage, with VOUT held low and X tracking VIN.
+
+kemscfilter2 is the second-order variant, a second top cell of the same
+leaves: two cores in cascade with no buffer between them, so every step is
+still a charge share and the DC gain is exactly one. It has the same pins
+and supply current, a cutoff of 3 704.7 Hz at 1 MHz and a 0.45 fs tone
+59.74 dB below DC, against 29.72 dB for kemscfilter. `make views` writes
+the integrator's GDS, LEF and netlists of both.
 
 ## 1 Block diagram
 
@@ -25,11 +31,19 @@ views` writes the integrator's GDS, LEF and netlists.
 
 EN also reaches the bias and the buffer.
 
+kemscfilter2 uses the same four leaves, with the core twice. S1 of core B
+joins XA to CTOPB on phi1, and the core's VIN-side dummy sits on XA there.
+
+    CLK, TM, EN --> [clkgen] --> PHI1 PHI1B PHI2 PHI2B, to both cores
+    VIN --> [core A: C1A, C2A] --XA--> [core B: C1B, C2B] --XB--> [buffer] --> VOUT (10 pF)
+    IBIAS --> [bias] -- VBP --> [buffer]
+
 The leaf cells are xschem schematics in `xschem/`, each drawn by a Magic Tcl
 script in `layout/`. The top level `spice/kemscfilter.spice` is written by
 hand with estimated wire loads on the nets between the blocks, and the top
-cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
-`doc/datasheet.md`.
+cell is drawn by `layout/kemscfilter.tcl`, and likewise
+`spice/kemscfilter2.spice` and `layout/kemscfilter2.tcl` for the variant.
+The datasheet is `doc/datasheet.md`, with kemscfilter2 in its section 11.
 
 | Cell | Ports | Contents |
 |------|-------|----------|
@@ -38,6 +52,7 @@ cell is drawn by `layout/kemscfilter.tcl`. The datasheet is
 | kemscfilter_buffer | INP INN OUT VBP EN VDD VSS | pfet_01v8_lvt pair (W L = 30 um2 a side, common centroid), nfet_01v8_lvt mirror load, nfet_01v8_lvt second stage, Miller Cc of 4.8 pF with a nulling resistor, power-down pull-downs on STAGE1 and OUT |
 | kemscfilter_bias | IBIAS EN VBP VDD VSS | PMOS diode and an RC filter on VBP, IBIAS pass switch and clamp, VBP pull-up for power-down |
 | kemscfilter | VIN VOUT CLK TM EN IBIAS VDD VSS | the four leaves and the routes between them |
+| kemscfilter2 | VIN VOUT CLK TM EN IBIAS VDD VSS | the four leaves with the core twice, and the routes between them |
 
 The buffer's inverting input INN is a port of its own so that the loop-gain
 bench can break the loop. The top level ties INN to OUT beside the buffer.
@@ -59,7 +74,7 @@ trim takes it out later.
 The table follows section 4 of the datasheet. Each figure is the worst over
 the corners that its row names: tt (1.80 V, 27 C), ss (1.62 V, -40 C, res
 and cap high) and ff (1.98 V, 125 C, res and cap low). They come from one
-`signoff run` of each configuration at revision cf182f5 (`make
+`signoff run` of each configuration at revision e8c0729 (`make
 signoff_runs`, runs/signoff_runs.txt), and every configuration ends SIGNOFF
 PASS. "Leaves extracted" means that the core, buffer, bias and clock
 generator are simulated from their extracted layouts and the routes between
@@ -73,15 +88,15 @@ extracted flat.
 | top_f3db, the same on the whole drawn top | within 5 % | +0.94 % | +1.06 % | ff | top extracted |
 | tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.87 %, +0.87 % | +0.87 % | tt, 0.25 MHz | leaves extracted |
 | atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.46 mV, -0.21 mV | -1.02 mV | ff, 0.2 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.26 mV | +0.64 mV | ff | leaves extracted |
-| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | +5.86 mV | -40 C, sample 40 | leaves extracted |
-| mc_f3db, the same samples | within 5 % |  | +0.88 % | 125 C, sample 31 | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.43 mV, -0.20 mV | -0.95 mV | ff, 0.2 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.24 mV | +0.61 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | -5.30 mV | 125 C, sample 11 | leaves extracted |
+| mc_f3db, the same samples | within 5 % |  | +0.93 % | 125 C, sample 29 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
 | supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
 | agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.05 % | -0.09 % | ss | model against leaves extracted |
-| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -102.8 dB | -91.0 dB | ss | model |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -98.7 dB | -85.8 dB | ff | model |
 | core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.09 % | ff | core extracted, buffer load from its schematic |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
 | clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.63 ns | 5.96 ns | ff | clock generator extracted |
@@ -91,16 +106,41 @@ extracted flat.
 | vout_pd (own row), VOUT with EN low | within 10 mV | 0.0006 mV | 1.16 mV | ff | leaves extracted |
 | wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.41 us | 1.64 us | ss | leaves extracted |
 
+The rows of kemscfilter2 are the project's own (signoff/kemscfilter2.toml
+and signoff/kemscfilter2_top.toml, from the same run), with the
+specification's limits where a row applies unchanged. Rows that measure only
+the shared leaves (phase margin, noise, supply) are not repeated. Its
+mismatch is a recorded run and not a CI row, because 80 samples of its
+longer step record would take CI past its time budget: 40 samples at ss,
+1.62 V, at -40 and at 125 C give an offset of at most +6.83 mV (sigma
+2.84 mV) and f-3dB at most +1.02 % against the equation (`make
+kemscfilter2_mc`, runs/kemscfilter2_mc.txt).
+
+| Row | Limit | Typical (tt) | Worst | Where | Netlist |
+|-----|-------|--------------|-------|-------|---------|
+| f3db2, f-3dB against the second-order equation, 1 MHz | within 5 % | +1.01 % | +1.11 % | ff | leaves extracted |
+| top_f3db2, the same on the whole drawn kemscfilter2 | within 5 % | +1.07 % | +1.18 % | ff | top extracted |
+| tuning2, 0.25 and 2 MHz, typical corner only | within 5 % | +1.03 %, +1.01 % | +1.03 % | tt, 0.25 MHz | leaves extracted |
+| atten2, 0.45 fs tone below DC, 1 MHz | at least 57 dB | 59.67 dB | 59.67 dB | ff | leaves extracted |
+| range2, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.48 mV, -0.23 mV | -1.48 mV | ff, 0.2 V | leaves extracted |
+| tm_offset2, test-mode less clocked offset at 0.4 V | within 2 mV | +0.29 mV | +1.13 mV | ff | leaves extracted |
+| clkgen2_gap, smallest gap with both switch rows, 1.98 V, -40 C | at least 3 ns |  | 4.36 ns | ff, -40 C | clock generator extracted |
+| clkgen2_dead, longest gap with both switch rows, 1.62 V, 125 C | at most 12 ns |  | 11.30 ns | ss, 125 C | clock generator extracted |
+
+The area of kemscfilter is 225.7 x 168.5 um (38 021 um2), and that of
+kemscfilter2 225.7 x 250.9 um (56 633 um2).
+
 The noise figure is an estimate from .noise plus kT/C, and says so in its
 bench, because ngspice has no periodic noise analysis. The thd row is a
 stretch row. Each of the planted faults is caught at every corner that its
 row runs: one C1 unit open (f3db, -48.0 % at ss), S2's CTOP dummy on PHI2
-(tm_offset, -4.19 mV at ff), the hold of phase 2 tied off so that TM forces
+(tm_offset, -4.23 mV at ff), the hold of phase 2 tied off so that TM forces
 PHI1 only (tm_offset, -395 mV at ss), the bias's pass switch left closed in
 power-down (idd_pd, 97 uA at tt and 20 uA at ss) and a missing via on one C1
-unit (core_f3db, -47.4 % at ss). Three budgets of the
+unit (core_f3db, -47.4 % at ss), and in kemscfilter2 core B's VIN taken from
+VIN in place of XA (f3db2, +180 % at tt). Three budgets of the
 plan are missed while the rows that they protect are met (datasheet,
-section 11), and `signoff/pending` lists them.
+section 12), and `signoff/pending` lists them.
 
 ## 4 Use
 
@@ -121,11 +161,11 @@ time).
     make test
 
 Other targets are `make netlist` (leaf netlists from xschem into
-`build/netlist/`, and the top without its estimated wire loads as the LVS
-view of the top), `make layout` (the drawn cells into `build/layout/`),
+`build/netlist/`, and each top without its estimated wire loads as its
+LVS view), `make layout` (the drawn cells into `build/layout/`),
 `make pictures` (the picture of each drawn cell under `doc/`),
 `make margin` (the buffer's headroom at the corners and crossings) and
-`make views` (the GDS and Magic's LEF abstract of the top, its extracted
+`make views` (the GDS and Magic's LEF abstract of each top, its extracted
 netlist and its schematic netlist, in `build/views/`; datasheet, section
 10).
 
@@ -138,6 +178,8 @@ The configurations in `signoff/` are:
 | kemscfilter_buffer.toml | analog | the drawn buffer and bias: DRC, LVS, extraction, row buffer_phase_margin |
 | kemscfilter_clkgen.toml | analog | the drawn clock generator: DRC, LVS, extraction, row clkgen_gap with the switch row's gates as its load, and the project's row clkgen_gap_cold at ff and -40 C |
 | kemscfilter_top.toml | analog | the whole filter drawn and extracted flat: DRC, LVS, the LEF abstract, row top_f3db |
+| kemscfilter2.toml | models | kemscfilter2's own rows, leaves extracted, top routes estimated: f3db2 at every corner, tuning2 at tt, atten2, range2, tm_offset2, and the clock generator's clkgen2_gap and clkgen2_dead with both switch rows; one planted fault |
+| kemscfilter2_top.toml | analog | the whole kemscfilter2 drawn and extracted flat: DRC, LVS, the LEF abstract, row top_f3db2 |
 
 ### Runs outside CI
 
@@ -169,6 +211,11 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | clkgen_pd | runs/clkgen_pd.txt | the clock generator's VDD current with EN = 0 and its wake delay at the corners and crossings, schematic and extracted |
 | en_edges | runs/en_edges.txt | EN falling and rising at eight points of a clock period, TM low and high, ff 1.98 V -40 C, extracted clock generator |
 | accuracy | runs/accuracy.txt | every long bench at tt, and step and pd at every corner, at the old settings (reltol 1e-3, 2 ns), the decks' own and a reference (reltol 1e-5, 2 ns), figure by figure with the CPU time of each run |
+| kemscfilter2_typical | runs/kemscfilter2_typical.txt | kemscfilter2's step and tone at tt, with each core's ratio from the fitted recursion |
+| kemscfilter2_mc | runs/kemscfilter2_mc.txt | kemscfilter2's mismatch: 40 samples of the step at ss, 1.62 V, at -40 and 125 C each, every sample with mean, sigma and worst |
+| model2 | runs/model2.txt | the agree2 bench at tt, ss and ff: kemscfilter2's model against its transistor step |
+| routes2 | runs/routes2.txt | each estimated wire load of spice/kemscfilter2.spice against its drawn route |
+| vin_dummy_phase | runs/vin_dummy_phase.txt | kemscfilter2's test mode at tt, ss and ff on the product and on a copy whose core has its VIN-side dummy on PHI1 |
 | startup | runs/startup.txt | a 10 us supply ramp with EN tied high, with EN and TM tied high, and with EN rising 20 us later, at ff 1.98 V -40 C and ss 1.62 V 125 C |
 | clkgen2_load | runs/clkgen2_load.txt | clkgen and clkgen2 at tt, ss, ff and the crossings, schematic and extracted; clkgen2 with 40 to 100 fF phase routes at ss 1.62 V 125 C; phases2 at ss 1.62 V 125 C and ff 1.98 V -40 C |
 
@@ -177,7 +224,8 @@ They take from minutes to about an hour (mc300) on 8 cores.
 Each bench is a plain ngspice deck in `benches/`. The whole-filter benches
 share `benches/fixture.spice`, which feeds VIN through 1 kohm and CLK and TM
 through 100 ohm, draws IBIAS with a 5 uA source in parallel with 20 Mohm and
-loads VOUT with 10 pF.
+loads VOUT with 10 pF. The kemscfilter2 benches share
+`benches/fixture2.spice`, the same sources and loads around kemscfilter2.
 
 | Bench | Prints | Rows |
 |-------|--------|------|
@@ -204,8 +252,13 @@ loads VOUT with 10 pF.
 | noise | command: the model's output noise estimate from .noise plus kT/C, with the noise of each poly resistor | noise |
 | agree | command: the model's f-3dB against the transistor step fit | agreement |
 | thd | command: THD of the model over 200 tone periods | thd (stretch) |
+| step2 | kemscfilter2: f3db_hz, f3db2_err_pct, offset_mv, the fitted a1 and a2, alpha_a and alpha_b of the two sections, gap_ns, dead_ns | f3db2, tuning2, top_f3db2 (and mc_offset2, mc_f3db2 of the recorded mismatch run) |
+| tone2 | kemscfilter2: dc_gain, atten_db, vout_atten_db, image_atten_db, after 150 cycles at the first level and 400 cycles of tone | atten2 |
+| testmode2 | kemscfilter2: tm_offset_mv, clk_offset_mv, tm_diff_mv after 180 clocked cycles | tm_offset2, range2 |
+| sweep2 | kemscfilter2: sampled-domain gain of one tone after 400 cycles | none (datasheet curve) |
+| agree2 | command: kemscfilter2's model (both sections) against its transistor step fit | none (design run, `make model2`) |
 
-The step, tone and sweep figures are computed by `kemscfilter.post` from the
+The step, tone and sweep figures of both filters are computed by `kemscfilter.post` from the
 waveform that each deck writes. The command benches run
 `kemscfilter.modelbench`, which simulates the parameter decks of
 `benches/model/` through the netlists that signoff gives and then runs the
@@ -245,13 +298,17 @@ pictures`).
 | kemscfilter_bias | 36.0 x 56.0 | diode with a dummy each side, RB up the west edge, CF over the row, the pass switch in an n-well of its own and the other power-down devices under CF; abuts the buffer's west edge, EN and VBP meeting by abutment |
 | kemscfilter_clkgen | 214.8 x 26.2 | one row of 77 devices on met2 rails with a seven-track met2 channel above, and west of the row the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) and the power-on hold (a 22 x 10 um gate capacitor and three upright pfets in one n-well) |
 | kemscfilter | 225.7 x 168.5 | clock generator under the core with a routing channel, the core above its wake RC, buffer on the core so that X runs 3 um on met4 into INP between two VSS lines, bias against the buffer, supply trunks up the west side, EN up between the trunks and the clock generator to the bias |
+| kemscfilter2 | 225.7 x 250.9 | as kemscfilter with core B directly above core A, moved 3.4 um east so that XA rises 4 um on met4 between two VSS lines from core A's X exit to core B's VIN pin; core B's phase and VSS tracks in the 3.6 um channel between the cores; buffer and bias on core B |
 
 ![drawn top cell](doc/kemscfilter.png)
 
+![drawn kemscfilter2](doc/kemscfilter2.png)
+
 Every port is labelled on metal in each cell's top. Each estimated route
-load of the hand-written top is at least its drawn route
-(runs/routes.txt), so no drawn route is larger than what the rows of the
-models configuration ("leaves extracted, top routes estimated") simulate.
+load of either hand-written top is at least its drawn route
+(runs/routes.txt, runs/routes2.txt), so no drawn route is larger than what
+the rows of the models configurations ("leaves extracted, top routes
+estimated") simulate.
 
 ## 7 Design notes
 

@@ -1,7 +1,7 @@
 # kemscfilter datasheet
 
 Clock-tunable single-pole switched-capacitor low-pass filter, SKY130 1.8 V
-devices.
+devices, and its second-order variant kemscfilter2 (section 11).
 
 ## 1 Description
 
@@ -112,7 +112,7 @@ Every row of the specification is listed below with its limit, its value at
 the typical corner, its worst value over the corners that it names, and
 where that worst value falls. Rows marked own are the project's, beyond the
 specification, and are not in its locked limits. The figures come from one run of
-`signoff run` on each configuration at revision cf182f5, recorded in
+`signoff run` on each configuration at revision e8c0729, recorded in
 runs/signoff_runs.txt (`make signoff_runs`). Every configuration ends
 SIGNOFF PASS. "Leaves extracted" means that every leaf cell (core,
 buffer, bias, clock generator) is simulated from its extracted layout and
@@ -126,15 +126,15 @@ top cell, extracted flat.
 | top_f3db, the same on the whole drawn top | within 5 % | +0.94 % | +1.06 % | ff | top extracted |
 | tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.87 %, +0.87 % | +0.87 % | tt, 0.25 MHz | leaves extracted |
 | atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
-| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.46 mV, -0.21 mV | -1.02 mV | ff, 0.2 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.26 mV | +0.64 mV | ff | leaves extracted |
-| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | +5.86 mV | -40 C, sample 40 | leaves extracted |
-| mc_f3db, the same samples | within 5 % |  | +0.88 % | 125 C, sample 31 | leaves extracted |
+| range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.43 mV, -0.20 mV | -0.95 mV | ff, 0.2 V | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.24 mV | +0.61 mV | ff | leaves extracted |
+| mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | -5.30 mV | 125 C, sample 11 | leaves extracted |
+| mc_f3db, the same samples | within 5 % |  | +0.93 % | 125 C, sample 29 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
 | supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
 | agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.05 % | -0.09 % | ss | model against leaves extracted |
-| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -102.8 dB | -91.0 dB | ss | model |
+| thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -98.7 dB | -85.8 dB | ff | model |
 | core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.09 % | ff | core extracted, buffer load from its schematic |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
 | clkgen_gap, smallest non-overlap gap, 1 MHz | at least 3 ns | 6.63 ns | 5.96 ns | ff | clock generator extracted |
@@ -170,7 +170,7 @@ With TM high both phases are held closed at either CLK level, so S1 and S2
 drive X from VIN and VOUT - VIN is the buffer's offset alone. When TM falls
 both phases open and the generator resumes, and VOUT moves
 only by the injection residue with the filter's time constant of 16 cycles.
-Test-mode offset and clocked offset differ by at most +0.64 mV at 0.4 V
+Test-mode offset and clocked offset differ by at most +0.61 mV at 0.4 V
 (row tm_offset, ff, runs/signoff_runs.txt), so a tester can read the
 offset without a clock.
 
@@ -190,8 +190,9 @@ wake delay set by an RC in the clock generator, and then the next CLK rise,
 both phases open together as when TM falls. VBP returns from VDD through
 the bias's RC filter and the gates of the buffer's ten current sources, so
 it settles over microseconds rather than the 80 ns of the filter alone.
-The wake bench measures it with every leaf extracted (runs/signoff_runs.txt,
-revision cf182f5, VIN 0.4 V, 1 MHz clock). There EN rises just after a CLK
+The wake bench measures it with every leaf extracted (the wake runs of
+`make signoff_runs` at revision e8c0729, VIN 0.4 V, 1 MHz clock, whose
+design figures are in their run logs and not in runs/signoff_runs.txt). There EN rises just after a CLK
 rise and the phases are released 1.99 us later, when VBP is 0.23 mV (tt),
 0.48 mV (ss) and 0.11 mV (ff) above its final value. At 1 us after EN,
 earlier than the wake RC runs out at any corner or crossing (1.11 us at the
@@ -199,13 +200,13 @@ earliest), it is still 10.6, 23.5 and 5.2 mV above.
 
 The power-down figures below are rows of the project's own, measured with
 every leaf extracted (signoff/kemscfilter.toml, runs/signoff_runs.txt at
-revision cf182f5). The 5 uA sink stays connected and CLK keeps running.
+revision e8c0729). The 5 uA sink stays connected and CLK keeps running.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |-----|-------|----|----|----|---------|
 | idd_pd, VDD current with EN low, CLK running, 5 uA sink connected | at most 1 uA (tt, ss), 3 uA (ff) | 0.002 uA | 0.0001 uA | 1.62 uA | leaves extracted |
 | vout_pd, VOUT with EN low | within 10 mV | 0.0006 mV | 0.0001 mV | 1.16 mV | leaves extracted |
-| wake_us, EN rising to VOUT within 1 mV of its value 100 cycles later | at most 10 us | 1.41 us | 1.64 us | 1.39 us | leaves extracted |
+| wake_us, EN rising to VOUT within 1 mV of its value 100 cycles later | at most 10 us | 1.41 us | 1.64 us | 1.36 us | leaves extracted |
 
 The clock generator's RC runs out 1.11 to 1.80 us after EN rises over the
 corners and crossings, and the phases open on the next CLK rise, so the
@@ -304,6 +305,7 @@ are listed below.
 | kemscfilter_bias | 36.0 x 56.0 | 2 015 | diode in the buffer's current-source row height, end dummies; power-down pass switch in an n-well of its own |
 | kemscfilter_clkgen | 214.8 x 26.2 | 5 618 | one row of 77 devices, and at its west end the wake RC (26 resistor segments and a 22 x 20 um gate capacitor) and the power-on hold (a 22 x 10 um gate capacitor and three upright pfets in one n-well) |
 | kemscfilter (top) | 225.7 x 168.5 | 38 021 | X 3 um long on met4 with VSS lines either side |
+| kemscfilter2 (top) | 225.7 x 250.9 | 56 633 | XA 4 um and XB 3 um long on met4, each with VSS lines either side (section 11.4) |
 
 The top cell places the clock generator under the core with a routing
 channel between them, the buffer on the core so that X runs straight into
@@ -348,8 +350,10 @@ in the whole filter (layout_clkgen_dead_time.rst).
 
 ## 10 Views
 
-`make views` writes the integrator's set into `build/views/`. None of it is
-committed, and each file is made from the sources by the build.
+`make views` writes the integrator's set for kemscfilter and kemscfilter2
+into `build/views/`. None of it is committed, and each file is made from the
+sources by the build. The files of kemscfilter are listed below, and those
+of kemscfilter2 are named and made alike from its own sources.
 
 | File | Contents | Made by |
 |------|----------|---------|
@@ -359,9 +363,140 @@ committed, and each file is made from the sources by the build.
 | kemscfilter.schematic.spice | the hand-written top without its estimated wire loads, with the leaf netlists | the Makefile, from spice/kemscfilter.spice and xschem |
 
 The LEF is judged by the lef check of signoff/kemscfilter_top.toml (size,
-pins on their own nets, all metal covered).
+pins on their own nets, all metal covered), and kemscfilter2's by that of
+signoff/kemscfilter2_top.toml.
 
-## 11 Open items
+## 11 kemscfilter2, the second-order variant
+
+kemscfilter2 is the second-order section that the specification names as
+later work, built as a second top cell from the same leaves: two cores in
+cascade with no buffer between them, one clock generator, one bias and one
+buffer.
+
+    VIN --> [core A: C1A, C2A] --XA--> [core B: C1B, C2B] --XB--> [buffer] --> VOUT (10 pF)
+
+On phi1, C1A samples VIN while S1 of core B joins XA to CTOPB. On phi2,
+CTOPA shares its charge with XA and CTOPB shares with XB. Every step is a
+charge share, so the response is set by the clock and the capacitor ratios
+alone and the DC gain is exactly one. With both sections at alpha = 15,
+VOUT at the end of phi1 follows
+
+    H(z) = (1 - a1 + a2) z^-2 / (1 - a1 z^-1 + a2 z^-2)
+    a1 = (2 alpha^2 + alpha + 1)/(alpha + 1)^2 = 233/128
+    a2 = alpha^3/(alpha + 1)^3 = 3375/4096
+
+with real poles at 0.8438 and 0.9766. The sections load each other, so
+these are not the poles of two buffered sections. f-3dB solves |H|^2 = 1/2
+and is 926.2 Hz at 0.25 MHz, 3 704.7 Hz at 1 MHz and 7 409.4 Hz at 2 MHz.
+The 0.45 fs tone lies 59.74 dB below DC, against 29.72 dB for kemscfilter
+and about 38.6 dB for a single pole of the same cutoff. The supply current
+is that of kemscfilter, because the second core adds only switches and
+capacitors.
+
+The core carries a half-size S1 dummy on each side. In kemscfilter the
+VIN-side dummy sits on the driven input and does nothing, while in core B
+it sits on XA, so S1 there cancels over a cycle as S2 does. One core cell
+serves both places.
+
+### 11.1 Pins and operating conditions
+
+kemscfilter2 has the pins of kemscfilter (section 2) with the same
+meanings, and the operating conditions of section 3.
+
+### 11.2 Characteristics
+
+The rows below are the project's own, in signoff/kemscfilter2.toml and
+signoff/kemscfilter2_top.toml, with the specification's limits where a row
+applies unchanged. They come from the same `make signoff_runs` as section 4
+(runs/signoff_runs.txt, revision e8c0729), and both configurations end
+SIGNOFF PASS. Rows that measure only the shared leaves (phase margin,
+noise, supply) are not repeated, and section 4 gives them.
+
+| Row | Limit | Typical (tt) | Worst | Where | Netlist |
+|-----|-------|--------------|-------|-------|---------|
+| f3db2, f-3dB against the second-order equation, 1 MHz | within 5 % | +1.01 % | +1.11 % | ff | leaves extracted |
+| top_f3db2, the same on the whole drawn kemscfilter2 | within 5 % | +1.07 % | +1.18 % | ff | top extracted |
+| tuning2, 0.25 and 2 MHz, typical corner only | within 5 % | +1.03 %, +1.01 % | +1.03 % | tt, 0.25 MHz | leaves extracted |
+| atten2, 0.45 fs tone below DC, 1 MHz | at least 57 dB | 59.67 dB | 59.67 dB | ff | leaves extracted |
+| range2, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.48 mV, -0.23 mV | -1.48 mV | ff, 0.2 V | leaves extracted |
+| tm_offset2, test-mode less clocked offset at 0.4 V | within 2 mV | +0.29 mV | +1.13 mV | ff | leaves extracted |
+| clkgen2_gap, smallest gap with both switch rows, 1.98 V, -40 C | at least 3 ns |  | 4.36 ns | ff, -40 C | clock generator extracted |
+| clkgen2_dead, longest gap with both switch rows, 1.62 V, 125 C | at most 12 ns |  | 11.30 ns | ss, 125 C | clock generator extracted |
+
+Every kemscfilter2 bench runs at reltol = 1e-4 with a maximum step of a
+twentieth of the clock period. At tt its step and tone benches lie within
+0.0001 points of f-3dB error, 0.005 mV of offset and 0.003 dB of atten_db
+of a reference at reltol = 1e-5 with a 2 ns step (runs/accuracy.txt, group
+second, revision 54950ab, the same netlists as the rows).
+
+The planted fault of kemscfilter2 feeds core B's VIN from VIN in place of
+XA, in the hand-written top and the layout script alike, so that VOUT
+follows core B alone. signoff catches it at every corner through f3db2
+(f-3dB +169 to +180 % over the corners, runs/signoff_runs.txt).
+
+The mismatch of kemscfilter2 is a recorded run and not a CI row, because
+80 samples of its longer step record would take CI past its time budget
+(design review, DR25). `make kemscfilter2_mc` (runs/kemscfilter2_mc.txt,
+revision 9a9c09a) runs the specification's mismatch conditions, 40
+fixed-seed samples at ss, 1.62 V, at -40 and at 125 C, with every leaf
+extracted.
+
+| Figure | Limit | -40 C mean, sigma | 125 C mean, sigma | Worst | Where |
+|--------|-------|-------------------|-------------------|-------|-------|
+| offset | within 15 mV | +0.51 mV, 2.84 mV | -0.06 mV, 2.85 mV | +6.83 mV | -40 C, sample 25 |
+| f-3dB against the equation | within 5 % | +0.90 %, 0.028 % | +0.95 %, 0.027 % | +1.02 % | 125 C, sample 29 |
+
+The model (section 7) holds the second section as the same charge-share
+equations, each section's capacitances from the extracted core: XA carries
+core A's own load, core B's VIN side with S1 open (4.6 fF at tt) and the
+wire, and XB carries core B's own load, the buffer's input and the wire.
+Its f-3dB lies -0.01 to -0.11 % over tt, ss and ff from the transistor fit (`make model2`,
+runs/model2.txt, the agree2 bench, a design figure with no row). Each
+core's ratio read back from the fitted recursion at tt is 14.78 for core A
+and 14.86 for core B (runs/kemscfilter2_typical.txt), and XA is the less
+loaded node because it carries no buffer gate.
+
+Both switch rows load the clock generator, whose gap and dead time are
+rows of kemscfilter2's own with the two-row load and 40 fF phase routes:
+a gap of at least 4.36 ns at ff, 1.98 V, -40 C and a dead time of at most 11.30 ns at ss, 1.62 V, 125 C (extracted clock generator). The second row adds 0.14 to 0.26 ns
+at every corner and crossing, because the long-L delay chains set most of
+the delay (runs/clkgen2_load.txt). The dead time reaches 12 ns only with
+the phase routes at about 100 fF, 2.5 times the estimate.
+
+### 11.3 Curves
+
+The curves are made by `make curves2` (runs/curves2.txt, revision 713e9c5)
+at tt with every leaf extracted, by kemscfilter/plot.py and
+kemscfilter/curves.py.
+
+Step response at a 1 MHz clock, with the second-order recursion fitted to
+the samples at the end of phi1:
+
+![kemscfilter2 step response](kemscfilter2_step.png)
+
+Magnitude response at a 1 MHz clock: a tone sweep of the transistors, the
+model's recursion and the equation. The transistor points lie 0.07 to
+0.19 dB above the equation, as the +1 % cutoff predicts, and within
+0.011 dB of the model up to 0.1 fclk (0.10 dB more attenuated at 0.45 fclk).
+
+![kemscfilter2 magnitude response](kemscfilter2_response.png)
+
+### 11.4 Layout
+
+layout/kemscfilter2.tcl places the drawn leaves as kemscfilter does, with
+core B directly above core A. Core B is moved 3.4 um east so that its VIN
+pin lies straight over core A's X exit, and XA rises 4 um on met4 between
+two VSS lines across the 3.6 um channel that carries core B's phase and
+VSS tracks (0.61 fF of route, runs/routes2.txt). The phases rise past core
+A on met1 from the clock generator, and the buffer and bias sit on core B.
+The cell is 225.7 x 250.92 um (56 633 um2, against 38 021 um2 for
+kemscfilter). DRC, LVS and the LEF check are clean in
+signoff/kemscfilter2_top.toml, and every estimated route load of
+spice/kemscfilter2.spice is at least its drawn route.
+
+![drawn kemscfilter2](kemscfilter2.png)
+
+## 12 Open items
 
 The plan's budgets below are missed while the rows that they protect are
 met. Each is listed in `signoff/pending` with its figure, and its cause and

@@ -48,13 +48,23 @@ schematic.
   others the extracted cell) and en_edges (extracted cell).
 - The buffer and bias with EN on their schematics, made before they were
   drawn: bias_buffer_pd (its loop runs the extracted cells).
+- kemscfilter2 with every leaf extracted and its top routes estimated, at
+  the revision in each first line: kemscfilter2_typical, kemscfilter2_mc
+  (the specification's mismatch conditions, through benches/mc2.toml),
+  model2 (the agree2 bench), curves2 and vin_dummy_phase (the test-mode
+  bench on the product and on a copy whose core has its VIN-side dummy on
+  PHI1, both leaves extracted).
 - The clock generator alone, extracted or from its schematic as each
   command line and the cells.spice line after it say: clkgen2_load, with
   the one-row load of benches/clkgen.sp beside the two-row load of
   benches/clkgen2.sp. Its phases2 runs simulate the whole kemscfilter2 with
   every leaf extracted and its routes estimated. The clock generator has no
   resistor or capacitor in its delay path, so the crossings with res and
-  cap low or high read as ss at -40 C and ff at 125 C.
+  cap low or high read as ss at -40 C and ff at 125 C. The record names a
+  scratch configuration, build/runs/kemscfilter2_clock.toml, that appended
+  the clock generator's rows and bench to signoff/kemscfilter2.toml. They
+  were moved into signoff/kemscfilter2.toml unchanged afterwards, so
+  `make clkgen2_load` now reads that file.
 
 `signoff sim` judges a row at every corner that it runs, whatever corners
 the row names. In ibias.txt the line "row idd_pd, missed" is the ff figure
@@ -94,3 +104,8 @@ record, took 119 s at the old settings, 67 s at reltol = 1e-4 and 85 s at
 5e-5, and three at ff took 64 s at 1e-4 and 70 s at 7e-5. Note that thd_db is not settled at the reference either: one thd
 run at reltol = 1e-6 and 2 ns, made with signoff sim outside the record,
 gave -105.6 dB against -102.8 dB, both far below the -60 dB stretch limit.
+
+The group "second" of accuracy.txt holds kemscfilter2's step and tone at
+tt, made at its own revision (each group's revisions are printed) with
+`make accuracy ACCURACY_SIMULATE=second`, after the core gained its
+VIN-side dummy. The other groups were made before that change.
