@@ -257,3 +257,47 @@ def test_transistor_step_takes_the_settings(tmp_path, monkeypatch):
         modelbench.transistor_step(simulator, 1.8, 1e6)
     assert [float(value) for value in parameter_lines(decks[0], "reltol")] == [1e-5]
     assert len(parameter_lines(decks[0], "tmax")) == 1
+
+
+# ----------------------------------------------------------------------------
+# Core capacitance and the cascade's loads
+# ----------------------------------------------------------------------------
+
+CAPACITANCE_LOG = """share_ff = 6681.6
+hold_ff = 6260.0
+coupling_ff = 3.0
+vin_side_ff = 4.6
+c1_ff = 412.0
+"""
+
+
+def logged_simulator(tmp_path, monkeypatch, log):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    simulator = extract.Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    monkeypatch.setattr(simulator, "run_deck", lambda name, parameters=None: (tmp_path, log))
+    return simulator
+
+
+def test_core_capacitance_known_answer(tmp_path, monkeypatch):
+    core = extract.core_capacitance(logged_simulator(tmp_path, monkeypatch, CAPACITANCE_LOG))
+    shared = (6260.0 - 3.0) ** 2 / 6260.0
+    assert core["c1"] == pytest.approx(412e-15)
+    assert core["cc"] == pytest.approx((6681.6 - shared - 412.0) * 1e-15)
+    assert core["cx_core"] == pytest.approx((shared - 15 * 412.0) * 1e-15)
+    assert core["vin_side"] == pytest.approx(4.6e-15)
+
+
+@pytest.mark.parametrize("replacement, message", [("", "printed no vin_side_ff"),
+                                                  ("vin_side_ff = -1\n", "which no core has")])
+def test_core_capacitance_without_vin_side(tmp_path, monkeypatch, replacement, message):
+    log = CAPACITANCE_LOG.replace("vin_side_ff = 4.6\n", replacement)
+    with pytest.raises(MeasureError, match=message):
+        extract.core_capacitance(logged_simulator(tmp_path, monkeypatch, log))
+
+
+def test_cascade_wires_from_the_second_top():
+    assert extract.top_wire("XA", extract.TOP2) > 0
+    assert extract.top_wire("XB", extract.TOP2) > 0
+    with pytest.raises(MeasureError, match="touches net XA"):
+        extract.top_wire("XA")
