@@ -200,7 +200,21 @@ def band_fraction(p, f_low, fclk):
 # Difference equation
 # ----------------------------------------------------------------------------
 
-class Filter:
+class Sampled:
+    """Input with the injected charge and the buffer's output, shared by
+    the single pole and the cascade."""
+
+    def input_term(self, vin):
+        vin = np.asarray(vin, dtype=float)
+        if self.charge is None:
+            return vin
+        return vin + self.charge(vin) / self.sampling
+
+    def output(self, x):
+        return x if self.buffer is None else self.buffer(x)
+
+
+class Filter(Sampled):
     def __init__(self, parameters):
         self.parameters = parameters.check()
         self.p = pole(parameters)
@@ -230,15 +244,6 @@ class Filter:
             return spline(voltage)
         return evaluate
 
-    def input_term(self, vin):
-        vin = np.asarray(vin, dtype=float)
-        if self.charge is None:
-            return vin
-        return vin + self.charge(vin) / self.sampling
-
-    def output(self, x):
-        return x if self.buffer is None else self.buffer(x)
-
     def run(self, vin, x0=None, seed=None):
         """x[n] and v[n] for the sampled inputs vin[n]; noise only with a seed."""
         inputs = self.input_term(vin)
@@ -255,7 +260,7 @@ class Filter:
         return state, self.output(state)
 
 
-class Cascade:
+class Cascade(Sampled):
     """Two sections in cascade, as kemscfilter2.
 
     first holds core A with everything on XA in its cx, second core B with
@@ -284,15 +289,6 @@ class Cascade:
         """a1 and a2 of v[n+1] = a1 v[n] - a2 v[n-1] + b u[n]."""
         k, m, q = self.k, self.m, self.q
         return k * m + q + (1 - q) * (1 - m), k * m * q
-
-    def input_term(self, vin):
-        vin = np.asarray(vin, dtype=float)
-        if self.charge is None:
-            return vin
-        return vin + self.charge(vin) / self.sampling
-
-    def output(self, x):
-        return x if self.buffer is None else self.buffer(x)
 
     def run(self, vin, x0=None):
         """XB after each cycle and v[n] for the sampled inputs vin[n].
