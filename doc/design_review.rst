@@ -466,12 +466,14 @@ otherwise.
        382 s wall and 2 452 s CPU, kemscfilter2_top.toml 87 s and 260 s,
        against 1 302 s and 8 352 s for kemscfilter.toml.
 
-The plan also put the core's VIN-side dummy on the wrong phase (PHI1 in
-place of PHI1B) at about 7/16 of S1's gate charge left on XA each cycle,
-about 1.9 mV of tm_offset2 at ff. The variant run ``make vin_dummy_phase``
+The plan estimated that the core's VIN-side dummy on the wrong phase (PHI1
+in place of PHI1B) would leave about 7/16 of S1's gate charge on XA each
+cycle, about 1.9 mV of tm_offset2 at ff, too close to the 2 mV limit for a
+planted fault. The variant run ``make vin_dummy_phase``
 (runs/vin_dummy_phase.txt) does not bear that out: tm_offset2 reads
 +1.12 mV on the variant against +1.11 mV on the product at ff, and +0.19
-against +0.29 mV at tt. XA holds the 6 pF of C2, so the charge of a
-0.42 um dummy moves it by well under 0.1 mV. The dummy is kept, because it
-makes core B's S1 cancel over a cycle as S2 does, but neither its
-presence nor its phase is what holds tm_offset2 in its limit.
+against +0.29 mV at tt. XA holds the 6 pF of C2, so even the whole gate
+charge of a 0.42 um dummy (under 1 fC) moves it by only about 0.1 mV. The
+dummy is kept, because it makes core B's S1 cancel over a cycle as S2
+does, but its phase is not what holds tm_offset2 in its limit. No variant
+without the dummy was run.

@@ -16,7 +16,7 @@ filter down to leakage, with VOUT held low and X tracking VIN.
 kemscfilter2 is the second-order variant, a second top cell of the same
 leaves: two cores in cascade with no buffer between them, so every step is
 still a charge share and the DC gain is exactly one. It has the same pins
-and supply current, a cutoff of 3 704.7 Hz at 1 MHz and a 0.45 fs tone
+and no current source of its own, a cutoff of 3 704.7 Hz at 1 MHz and a 0.45 fs tone
 59.74 dB below DC, against 29.72 dB for kemscfilter. `make views` writes
 the integrator's GDS, LEF and netlists of both.
 

@@ -389,9 +389,11 @@ with real poles at 0.8438 and 0.9766. The sections load each other, so
 these are not the poles of two buffered sections. f-3dB solves |H|^2 = 1/2
 and is 926.2 Hz at 0.25 MHz, 3 704.7 Hz at 1 MHz and 7 409.4 Hz at 2 MHz.
 The 0.45 fs tone lies 59.74 dB below DC, against 29.72 dB for kemscfilter
-and about 38.6 dB for a single pole of the same cutoff. The supply current
-is that of kemscfilter, because the second core adds only switches and
-capacitors.
+and about 38.6 dB for a single pole of the same cutoff. The second core
+adds switches and capacitors but no current source, so the supply current
+is about that of kemscfilter. Only the clock generator's share grows, from
+0.65 to 0.80 uA at tt with both switch rows (runs/clkgen2_load.txt), and
+the supply row itself was not run on kemscfilter2.
 
 The core carries a half-size S1 dummy on each side. In kemscfilter the
 VIN-side dummy sits on the driven input and does nothing, while in core B
@@ -437,7 +439,7 @@ follows core B alone. signoff catches it at every corner through f3db2
 The mismatch of kemscfilter2 is a recorded run and not a CI row, because
 80 samples of its longer step record would take CI past its time budget
 (design review, DR25). `make kemscfilter2_mc` (runs/kemscfilter2_mc.txt,
-revision 9a9c09a) runs the specification's mismatch conditions, 40
+revision 72f11f6) runs the specification's mismatch conditions, 40
 fixed-seed samples at ss, 1.62 V, at -40 and at 125 C, with every leaf
 extracted.
 
@@ -450,16 +452,18 @@ The model (section 7) holds the second section as the same charge-share
 equations, each section's capacitances from the extracted core: XA carries
 core A's own load, core B's VIN side with S1 open (4.6 fF at tt) and the
 wire, and XB carries core B's own load, the buffer's input and the wire.
-Its f-3dB lies -0.01 to -0.11 % over tt, ss and ff from the transistor fit (`make model2`,
-runs/model2.txt, the agree2 bench, a design figure with no row). Each
+Its f-3dB lies -0.01 to -0.11 % from the transistor fit over tt, ss and
+ff (`make model2`, runs/model2.txt, the agree2 bench, a design figure with
+no row). Each
 core's ratio read back from the fitted recursion at tt is 14.78 for core A
 and 14.86 for core B (runs/kemscfilter2_typical.txt), and XA is the less
 loaded node because it carries no buffer gate.
 
 Both switch rows load the clock generator, whose gap and dead time are
 rows of kemscfilter2's own with the two-row load and 40 fF phase routes:
-a gap of at least 4.36 ns at ff, 1.98 V, -40 C and a dead time of at most 11.30 ns at ss, 1.62 V, 125 C (extracted clock generator). The second row adds 0.14 to 0.26 ns
-at every corner and crossing, because the long-L delay chains set most of
+a gap of at least 4.36 ns at ff, 1.98 V, -40 C and a dead time of at most
+11.30 ns at ss, 1.62 V, 125 C (extracted clock generator). The second row
+adds 0.14 to 0.26 ns at every corner and crossing, because the long-L delay chains set most of
 the delay (runs/clkgen2_load.txt). The dead time reaches 12 ns only with
 the phase routes at about 100 fF, 2.5 times the estimate.
 

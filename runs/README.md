@@ -32,28 +32,28 @@ schematic.
   its wake delay (the revision on each file's first line): model and
   clkstop.
 - Every leaf extracted, with the power-on hold in the clock generator and
-  the phase route estimates at 20 fF: signoff_runs, routes, ibias,
-  accuracy (whose core bench runs the extracted core with the buffer and
-  bias from their schematics) and startup, whose benches ramp VDD from
-  0 V.
+  the phase route estimates at 20 fF, before the core gained its VIN-side
+  dummy: routes, ibias, accuracy except its group second (whose core bench
+  runs the extracted core with the buffer and bias from their schematics)
+  and startup, whose benches ramp VDD from 0 V.
+- Every leaf extracted, with the core's VIN-side dummy: signoff_runs
+  (every configuration, kemscfilter2's included) and the kemscfilter2
+  records of the next two items.
 - The drawn kemscfilter2 and the leaves at the revision in its first line:
   routes2, the hand-written second-order top's estimates against its
   extracted routes.
 - kemscfilter2 with every leaf extracted and the routes of its hand-written
-  top estimated, at the revision in its first line: curves2, whose step
-  and response figures are doc/kemscfilter2_step.png and
-  doc/kemscfilter2_response.png.
+  top estimated, at the revision in each first line: kemscfilter2_typical,
+  kemscfilter2_mc (the specification's mismatch conditions, through
+  benches/mc2.toml), model2 (the agree2 bench), curves2 (whose step and
+  response figures are doc/kemscfilter2_step.png and
+  doc/kemscfilter2_response.png) and vin_dummy_phase (the test-mode bench
+  on the product and on a copy whose core has its VIN-side dummy on PHI1).
 - The clock generator with EN alone, at the revision in its first line:
   clkgen_pd (its command lines with `--schematic` run the schematic, the
   others the extracted cell) and en_edges (extracted cell).
 - The buffer and bias with EN on their schematics, made before they were
   drawn: bias_buffer_pd (its loop runs the extracted cells).
-- kemscfilter2 with every leaf extracted and its top routes estimated, at
-  the revision in each first line: kemscfilter2_typical, kemscfilter2_mc
-  (the specification's mismatch conditions, through benches/mc2.toml),
-  model2 (the agree2 bench), curves2 and vin_dummy_phase (the test-mode
-  bench on the product and on a copy whose core has its VIN-side dummy on
-  PHI1, both leaves extracted).
 - The clock generator alone, extracted or from its schematic as each
   command line and the cells.spice line after it say: clkgen2_load, with
   the one-row load of benches/clkgen.sp beside the two-row load of
