@@ -182,7 +182,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: kemscfilter2_typical kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings clkgen2_load accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes routes2 fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: step_schedule kemscfilter2_typical kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings clkgen2_load accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes routes2 fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -344,6 +344,13 @@ model2: netlist layout
 	$(call record, \
 	  echo "Leaves extracted: the parameter decks and the transistor step simulate the drawn leaves from their extraction$(,) top routes estimated."; \
 	  $(call simulate,signoff/kemscfilter2.toml agree2 --corner tt$(,)ss$(,)ff --at fclk=1e6 --out build/runs/model2 -j 3))
+
+# the step bench at its schedule and at the earlier one of 40 cycles before
+# the step and 100 after, every corner
+step_schedule: netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml step --samples 0 --at fclk=1e6 --out build/runs/step_schedule -j 3); \
+	  $(call simulate,signoff/kemscfilter.toml step --samples 0 --at fclk=1e6 --at tstep=45.01e-6 --at tend=146e-6 --out build/runs/step_schedule.earlier -j 3))
 
 # one 2 MHz step record, fitted at the end of phi1 and at the end of phi2
 TWOPHASE_RUN := build/runs/twophase/spec/step/tt_fclk_2000000.0

@@ -4,13 +4,17 @@
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* Test mode presets C2 at 0.3 V, 40 cycles settle the clocked offset, and the
-* step lands 10 ns after a CLK rise, so it is sampled by that phi1.
+* Test mode presets C2 at 0.3 V, 20 cycles follow, and the step lands 10 ns
+* after a CLK rise, so it is sampled by that phi1. 80 cycles follow the step,
+* five time constants of the pole. What is left of the release from test
+* mode decays through the same pole, which the fit takes in. Against 40
+* and 100 cycles the figures move by 0.002 points of f-3dB and 0.033 mV of
+* offset at most (runs/step_schedule.txt).
 .param fclk  = 1e6
 .param tper  = {1/fclk}
 .param ttm   = 5u
-.param tstep = {ttm + 40*tper + 10n}
-.param tend  = {ttm + 141*tper}
+.param tstep = {ttm + 20*tper + 10n}
+.param tend  = {ttm + 101*tper}
 
 vtm  tms  0 pwl(0 {vdd} {ttm - tper/2} {vdd} {ttm - tper/2 + 2n} 0)
 vclk clks 0 pulse(0 {vdd} {ttm} 2n 2n {tper/2 - 2n} {tper})

@@ -79,8 +79,8 @@ C2_UNITS  = 15
 
 # step record, as benches/step.sp
 STEP_LEVELS = (0.3, 0.5)
-STEP_CYCLES = 40
-STEP_AFTER  = 101
+STEP_CYCLES = 20
+STEP_AFTER  = 81
 STEP2_AFTER = 161       # benches/step2.sp
 STEP2_CYCLES = 20
 STEP_DELAY  = 10e-9
