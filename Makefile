@@ -182,7 +182,7 @@ define record
 @cat runs/$@.txt
 endef
 
-.PHONY: step_schedule kemscfilter2_typical kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings clkgen2_load accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes routes2 fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
+.PHONY: step_schedule testmode_schedule kemscfilter2_typical kemscfilter2_mc model2 vin_dummy_phase signoff_runs crossings clkgen2_load accuracy leakage mc300 twophase ctop_dummy_removed core_extracted faults bufcap model routes routes2 fault_model cx_attempts ibias clkstop mim_ratio_spread bias_buffer_pd clkgen_pd en_edges startup
 crossings: netlist layout
 	$(call record, for corner in $(CROSSINGS); do \
 	  $(call simulate,benches/crossings.toml step testmode loop clkgen --corner $$corner --samples 0 --out build/runs/crossings.$$corner -j 4) || exit 1; \
@@ -351,6 +351,15 @@ step_schedule: netlist layout
 	$(call record, \
 	  $(call simulate,signoff/kemscfilter.toml step --samples 0 --at fclk=1e6 --out build/runs/step_schedule -j 3); \
 	  $(call simulate,signoff/kemscfilter.toml step --samples 0 --at fclk=1e6 --at tstep=45.01e-6 --at tend=146e-6 --out build/runs/step_schedule.earlier -j 3))
+
+# both test-mode benches at their schedules and at the earlier ones (150
+# clocked cycles for kemscfilter, 180 for kemscfilter2), every corner
+testmode_schedule: netlist layout
+	$(call record, \
+	  $(call simulate,signoff/kemscfilter.toml testmode --samples 0 --at fclk=1e6 --at vin=0.2$(,)0.4$(,)0.6 --out build/runs/testmode_schedule -j 4); \
+	  $(call simulate,signoff/kemscfilter.toml testmode --samples 0 --at fclk=1e6 --at vin=0.2$(,)0.4$(,)0.6 --at tend=165.5e-6 --out build/runs/testmode_schedule.earlier -j 4); \
+	  $(call simulate,signoff/kemscfilter2.toml testmode2 --samples 0 --at fclk=1e6 --at vin=0.2$(,)0.4$(,)0.6 --out build/runs/testmode2_schedule -j 4); \
+	  $(call simulate,signoff/kemscfilter2.toml testmode2 --samples 0 --at fclk=1e6 --at vin=0.2$(,)0.4$(,)0.6 --at tend=195.5e-6 --out build/runs/testmode2_schedule.earlier -j 4))
 
 # one 2 MHz step record, fitted at the end of phi1 and at the end of phi2
 TWOPHASE_RUN := build/runs/twophase/spec/step/tt_fclk_2000000.0

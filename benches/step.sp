@@ -8,7 +8,7 @@
 * after a CLK rise, so it is sampled by that phi1. 80 cycles follow the step,
 * five time constants of the pole. What is left of the release from test
 * mode decays through the same pole, which the fit takes in. Against 40
-* and 100 cycles the figures move by 0.002 points of f-3dB and 0.033 mV of
+* and 100 cycles the figures move by 0.002 points of f-3dB and 0.002 mV of
 * offset at most (runs/step_schedule.txt).
 .param fclk  = 1e6
 .param tper  = {1/fclk}

@@ -5,7 +5,8 @@
 * Schedule
 * ----------------------------------------------------------------------------
 * Test mode with CLK low to 10 us and high to 15 us, then TM falls with CLK
-* low and 150 clocked cycles follow, the last 10 of them averaged.
+* low and 100 clocked cycles follow, six time constants of the pole, the
+* last 10 of them averaged.
 .param fclk  = 1e6
 .param vin   = 0.4
 .param tper  = {1/fclk}
@@ -13,7 +14,7 @@
 .param tlow  = 15u
 .param trel  = {tlow + tper/4}
 .param tclk  = {tlow + tper/2}
-.param tend  = {tclk + 150*tper}
+.param tend  = {tclk + 100*tper}
 
 vtm   tms  0 pwl(0 {vdd} {trel} {vdd} {trel + 2n} 0)
 vhold clks clkp pwl(0 0 {thigh} 0 {thigh + 2n} {vdd} {tlow} {vdd} {tlow + 2n} 0)

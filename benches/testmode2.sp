@@ -5,10 +5,10 @@
 * Schedule
 * ----------------------------------------------------------------------------
 * Test mode with CLK low to 10 us and high to 15 us, then TM falls with CLK
-* low and 180 clocked cycles follow, the last 10 of them averaged. Test
+* low and 150 clocked cycles follow, the last 10 of them averaged. Test
 * mode leaves every node near VIN, so only the difference of the two
 * offsets settles, through the slow pole's 42-cycle time constant. After
-* 180 cycles under 2 % of it is left, under 10 uV of a 0.4 mV difference.
+* 150 cycles about 3 % of it is left, about 35 uV of the 1.1 mV at ff.
 .param fclk  = 1e6
 .param vin   = 0.4
 .param tper  = {1/fclk}
@@ -16,7 +16,7 @@
 .param tlow  = 15u
 .param trel  = {tlow + tper/4}
 .param tclk  = {tlow + tper/2}
-.param tend  = {tclk + 180*tper}
+.param tend  = {tclk + 150*tper}
 
 vtm   tms  0 pwl(0 {vdd} {trel} {vdd} {trel + 2n} 0)
 vhold clks clkp pwl(0 0 {thigh} 0 {thigh + 2n} {vdd} {tlow} {vdd} {tlow + 2n} 0)

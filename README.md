@@ -211,6 +211,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | clkgen_pd | runs/clkgen_pd.txt | the clock generator's VDD current with EN = 0 and its wake delay at the corners and crossings, schematic and extracted |
 | en_edges | runs/en_edges.txt | EN falling and rising at eight points of a clock period, TM low and high, ff 1.98 V -40 C, extracted clock generator |
 | accuracy | runs/accuracy.txt | every long bench at tt, and step and pd at every corner, at the old settings (reltol 1e-3, 2 ns), the decks' own and a reference (reltol 1e-5, 2 ns), figure by figure with the CPU time of each run |
+| step_schedule | runs/step_schedule.txt | the step bench at every corner with its record of 20 cycles before the step and 80 after, and with the earlier 40 and 100 |
 | kemscfilter2_typical | runs/kemscfilter2_typical.txt | kemscfilter2's step and tone at tt, with each core's ratio from the fitted recursion |
 | kemscfilter2_mc | runs/kemscfilter2_mc.txt | kemscfilter2's mismatch: 40 samples of the step at ss, 1.62 V, at -40 and 125 C each, every sample with mean, sigma and worst |
 | model2 | runs/model2.txt | the agree2 bench at tt, ss and ff: kemscfilter2's model against its transistor step |

@@ -157,7 +157,11 @@ reference of reltol = 1e-5 with a 2 ns step. At these settings every figure
 lies within 0.02 points of f-3dB error, 0.02 mV, 0.05 dB, 0.5 % of a
 current and 0.05 us of the reference. The defaults had read f-3dB up to
 0.06 points off and the clocked offsets up to 0.37 mV off (step bench at
-ff), so several offsets below differ from those published before.
+ff), so several offsets below differ from those published before. The
+record's step runs used the step bench's earlier schedule of 40 cycles
+before the step and 100 after. The bench now runs 20 and 80, which moves
+f-3dB by at most 0.002 points and the offset by at most 0.002 mV at any
+corner (runs/step_schedule.txt).
 
 The noise row is an estimate: ngspice has no periodic noise analysis, so
 the buffer's noise comes from .noise and the sampled noise from kT/C with

@@ -105,6 +105,12 @@ record, took 119 s at the old settings, 67 s at reltol = 1e-4 and 85 s at
 run at reltol = 1e-6 and 2 ns, made with signoff sim outside the record,
 gave -105.6 dB against -102.8 dB, both far below the -60 dB stretch limit.
 
+The step and corners groups of accuracy.txt ran the step bench's earlier
+record of 40 cycles before the step and 100 after. The bench now runs 20
+and 80, to keep CI in its time with kemscfilter2's configurations, and
+step_schedule.txt gives both schedules at every corner on the same
+netlists (`make step_schedule`).
+
 The group "second" of accuracy.txt holds kemscfilter2's step and tone at
 tt, made at its own revision (each group's revisions are printed) with
 `make accuracy ACCURACY_SIMULATE=second`, after the core gained its
