@@ -462,9 +462,9 @@ otherwise.
      - ``make kemscfilter2_mc`` (runs/kemscfilter2_mc.txt): offset at most
        +6.83 mV (-40 C, sample 25, sigma 2.84 mV), f-3dB at most +1.02 %
        (125 C, sample 29). ``make signoff_runs`` (runs/signoff_runs.txt,
-       revision e8c0729, each configuration alone): kemscfilter2.toml
-       382 s wall and 2 452 s CPU, kemscfilter2_top.toml 87 s and 260 s,
-       against 1 302 s and 8 352 s for kemscfilter.toml.
+       revision 75baded, each configuration alone): kemscfilter2.toml
+       421 s wall and 2 608 s CPU, kemscfilter2_top.toml 95 s and 280 s,
+       against 1 059 s and 7 501 s for kemscfilter.toml.
 
 The plan estimated that the core's VIN-side dummy on the wrong phase (PHI1
 in place of PHI1B) would leave about 7/16 of S1's gate charge on XA each

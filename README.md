@@ -74,9 +74,13 @@ trim takes it out later.
 The table follows section 4 of the datasheet. Each figure is the worst over
 the corners that its row names: tt (1.80 V, 27 C), ss (1.62 V, -40 C, res
 and cap high) and ff (1.98 V, 125 C, res and cap low). They come from one
-`signoff run` of each configuration at revision e8c0729 (`make
+`signoff run` of each configuration at revision 75baded (`make
 signoff_runs`, runs/signoff_runs.txt), and every configuration ends SIGNOFF
-PASS. "Leaves extracted" means that the core, buffer, bias and clock
+PASS. The test-mode rows (range, tm_offset, range2, tm_offset2) are taken
+from runs/testmode_schedule.txt instead, the test-mode benches at their
+present, shorter schedule on the same netlists, because that record was
+run after them. Against the sign-off record's longer schedule they differ
+by at most 0.005 mV (kemscfilter) and 0.024 mV (kemscfilter2). "Leaves extracted" means that the core, buffer, bias and clock
 generator are simulated from their extracted layouts and the routes between
 them from the estimates of the hand-written top, each at least its drawn
 route (runs/routes.txt). "Top extracted" is the whole drawn top cell,
@@ -89,13 +93,13 @@ extracted flat.
 | tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.87 %, +0.87 % | +0.87 % | tt, 0.25 MHz | leaves extracted |
 | atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
 | range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.43 mV, -0.20 mV | -0.95 mV | ff, 0.2 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.24 mV | +0.61 mV | ff | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.23 mV | +0.61 mV | ff | leaves extracted |
 | mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | -5.30 mV | 125 C, sample 11 | leaves extracted |
 | mc_f3db, the same samples | within 5 % |  | +0.93 % | 125 C, sample 29 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
 | supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.05 % | -0.09 % | ss | model against leaves extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.06 % | -0.10 % | ss | model against leaves extracted |
 | thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -98.7 dB | -85.8 dB | ff | model |
 | core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.09 % | ff | core extracted, buffer load from its schematic |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
@@ -107,7 +111,7 @@ extracted flat.
 | wake_us (own row), EN rising to VOUT settled within 1 mV | at most 10 us | 1.41 us | 1.64 us | ss | leaves extracted |
 
 The rows of kemscfilter2 are the project's own (signoff/kemscfilter2.toml
-and signoff/kemscfilter2_top.toml, from the same run), with the
+and signoff/kemscfilter2_top.toml, from the same records), with the
 specification's limits where a row applies unchanged. Rows that measure only
 the shared leaves (phase margin, noise, supply) are not repeated. Its
 mismatch is a recorded run and not a CI row, because 80 samples of its
@@ -122,8 +126,8 @@ kemscfilter2_mc`, runs/kemscfilter2_mc.txt).
 | top_f3db2, the same on the whole drawn kemscfilter2 | within 5 % | +1.07 % | +1.18 % | ff | top extracted |
 | tuning2, 0.25 and 2 MHz, typical corner only | within 5 % | +1.03 %, +1.01 % | +1.03 % | tt, 0.25 MHz | leaves extracted |
 | atten2, 0.45 fs tone below DC, 1 MHz | at least 57 dB | 59.67 dB | 59.67 dB | ff | leaves extracted |
-| range2, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.48 mV, -0.23 mV | -1.48 mV | ff, 0.2 V | leaves extracted |
-| tm_offset2, test-mode less clocked offset at 0.4 V | within 2 mV | +0.29 mV | +1.13 mV | ff | leaves extracted |
+| range2, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.47 mV, -0.23 mV | -1.46 mV | ff, 0.2 V | leaves extracted |
+| tm_offset2, test-mode less clocked offset at 0.4 V | within 2 mV | +0.28 mV | +1.11 mV | ff | leaves extracted |
 | clkgen2_gap, smallest gap with both switch rows, 1.98 V, -40 C | at least 3 ns |  | 4.36 ns | ff, -40 C | clock generator extracted |
 | clkgen2_dead, longest gap with both switch rows, 1.62 V, 125 C | at most 12 ns |  | 11.30 ns | ss, 125 C | clock generator extracted |
 
@@ -211,6 +215,7 @@ They take from minutes to about an hour (mc300) on 8 cores.
 | clkgen_pd | runs/clkgen_pd.txt | the clock generator's VDD current with EN = 0 and its wake delay at the corners and crossings, schematic and extracted |
 | en_edges | runs/en_edges.txt | EN falling and rising at eight points of a clock period, TM low and high, ff 1.98 V -40 C, extracted clock generator |
 | accuracy | runs/accuracy.txt | every long bench at tt, and step and pd at every corner, at the old settings (reltol 1e-3, 2 ns), the decks' own and a reference (reltol 1e-5, 2 ns), figure by figure with the CPU time of each run |
+| testmode_schedule | runs/testmode_schedule.txt | testmode and testmode2 at every corner and at VIN 0.2, 0.4 and 0.6 V, with their present schedules (100 and 150 clocked cycles) and the earlier ones (150 and 180) |
 | step_schedule | runs/step_schedule.txt | the step bench at every corner with its record of 20 cycles before the step and 80 after, and with the earlier 40 and 100 |
 | kemscfilter2_typical | runs/kemscfilter2_typical.txt | kemscfilter2's step and tone at tt, with each core's ratio from the fitted recursion |
 | kemscfilter2_mc | runs/kemscfilter2_mc.txt | kemscfilter2's mismatch: 40 samples of the step at ss, 1.62 V, at -40 and 125 C each, every sample with mean, sigma and worst |
@@ -255,7 +260,7 @@ loads VOUT with 10 pF. The kemscfilter2 benches share
 | thd | command: THD of the model over 200 tone periods | thd (stretch) |
 | step2 | kemscfilter2: f3db_hz, f3db2_err_pct, offset_mv, the fitted a1 and a2, alpha_a and alpha_b of the two sections, gap_ns, dead_ns | f3db2, tuning2, top_f3db2 (and mc_offset2, mc_f3db2 of the recorded mismatch run) |
 | tone2 | kemscfilter2: dc_gain, atten_db, vout_atten_db, image_atten_db, after 150 cycles at the first level and 400 cycles of tone | atten2 |
-| testmode2 | kemscfilter2: tm_offset_mv, clk_offset_mv, tm_diff_mv after 180 clocked cycles | tm_offset2, range2 |
+| testmode2 | kemscfilter2: tm_offset_mv, clk_offset_mv, tm_diff_mv after 150 clocked cycles | tm_offset2, range2 |
 | sweep2 | kemscfilter2: sampled-domain gain of one tone after 400 cycles | none (datasheet curve) |
 | agree2 | command: kemscfilter2's model (both sections) against its transistor step fit | none (design run, `make model2`) |
 

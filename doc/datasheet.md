@@ -112,9 +112,14 @@ Every row of the specification is listed below with its limit, its value at
 the typical corner, its worst value over the corners that it names, and
 where that worst value falls. Rows marked own are the project's, beyond the
 specification, and are not in its locked limits. The figures come from one run of
-`signoff run` on each configuration at revision e8c0729, recorded in
+`signoff run` on each configuration at revision 75baded, recorded in
 runs/signoff_runs.txt (`make signoff_runs`). Every configuration ends
-SIGNOFF PASS. "Leaves extracted" means that every leaf cell (core,
+SIGNOFF PASS. The test-mode rows (range, tm_offset, and range2 and
+tm_offset2 in section 11) are taken from runs/testmode_schedule.txt, the
+test-mode benches at their present, shorter schedule on the same netlists,
+which was run after the sign-off record. Against the record's longer
+schedule they differ by at most 0.005 mV (kemscfilter) and 0.024 mV
+(kemscfilter2). "Leaves extracted" means that every leaf cell (core,
 buffer, bias, clock generator) is simulated from its extracted layout and
 the routes between them from the estimates of the hand-written top, which
 cover every drawn route (section 9). "Top extracted" means the whole drawn
@@ -127,13 +132,13 @@ top cell, extracted flat.
 | tuning, 0.25 and 2 MHz, typical corner only | within 5 % | +0.87 %, +0.87 % | +0.87 % | tt, 0.25 MHz | leaves extracted |
 | atten, 0.45 fs tone below DC, 1 MHz | at least 27 dB | 29.7 dB | 29.7 dB | ff | leaves extracted |
 | range, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.43 mV, -0.20 mV | -0.95 mV | ff, 0.2 V | leaves extracted |
-| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.24 mV | +0.61 mV | ff | leaves extracted |
+| tm_offset, test-mode less clocked offset at 0.4 V | within 2 mV | +0.23 mV | +0.61 mV | ff | leaves extracted |
 | mc_offset, 40 samples at ss, 1.62 V, -40 and 125 C | within 15 mV |  | -5.30 mV | 125 C, sample 11 | leaves extracted |
 | mc_f3db, the same samples | within 5 % |  | +0.93 % | 125 C, sample 29 | leaves extracted |
 | phase_margin, VIN 0.2 and 0.6 V into 10 pF | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | leaves extracted |
 | supply, 1.8 V, 1 MHz, typical corner only | at most 100 uA | 59.4 uA | 59.4 uA | tt | leaves extracted |
 | noise, 10 Hz to fs/2, 125 C, 0.25 and 2 MHz (estimate) | at most 200 uV rms | 37.2 uV, 62.9 uV | 64.3 uV | ff, 2 MHz | model, parameters from the leaves extracted |
-| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.05 % | -0.09 % | ss | model against leaves extracted |
+| agreement, model f-3dB less transistor f-3dB, 1 MHz | within 2 % | -0.06 % | -0.10 % | ss | model against leaves extracted |
 | thd (stretch), 5 kHz, 0.3 Vpp at 0.4 V, 1 MHz | at most -60 dB | -98.7 dB | -85.8 dB | ff | model |
 | core_f3db, the core alone with ideal phases | within 5 % | +0.98 % | +1.09 % | ff | core extracted, buffer load from its schematic |
 | buffer_phase_margin, buffer and bias alone | at least 55 deg | 84.7 deg, 84.5 deg | 80.1 deg | ff, 0.6 V | buffer and bias extracted |
@@ -175,7 +180,7 @@ drive X from VIN and VOUT - VIN is the buffer's offset alone. When TM falls
 both phases open and the generator resumes, and VOUT moves
 only by the injection residue with the filter's time constant of 16 cycles.
 Test-mode offset and clocked offset differ by at most +0.61 mV at 0.4 V
-(row tm_offset, ff, runs/signoff_runs.txt), so a tester can read the
+(row tm_offset, ff, runs/testmode_schedule.txt), so a tester can read the
 offset without a clock.
 
 ## 6 Power-down
@@ -195,7 +200,7 @@ both phases open together as when TM falls. VBP returns from VDD through
 the bias's RC filter and the gates of the buffer's ten current sources, so
 it settles over microseconds rather than the 80 ns of the filter alone.
 The wake bench measures it with every leaf extracted (the wake runs of
-`make signoff_runs` at revision e8c0729, VIN 0.4 V, 1 MHz clock, whose
+`make signoff_runs` at revision 75baded, VIN 0.4 V, 1 MHz clock, whose
 design figures are in their run logs and not in runs/signoff_runs.txt). There EN rises just after a CLK
 rise and the phases are released 1.99 us later, when VBP is 0.23 mV (tt),
 0.48 mV (ss) and 0.11 mV (ff) above its final value. At 1 us after EN,
@@ -204,7 +209,7 @@ earliest), it is still 10.6, 23.5 and 5.2 mV above.
 
 The power-down figures below are rows of the project's own, measured with
 every leaf extracted (signoff/kemscfilter.toml, runs/signoff_runs.txt at
-revision e8c0729). The 5 uA sink stays connected and CLK keeps running.
+revision 75baded). The 5 uA sink stays connected and CLK keeps running.
 
 | Row | Limit | tt | ss | ff | Netlist |
 |-----|-------|----|----|----|---------|
@@ -414,8 +419,9 @@ meanings, and the operating conditions of section 3.
 The rows below are the project's own, in signoff/kemscfilter2.toml and
 signoff/kemscfilter2_top.toml, with the specification's limits where a row
 applies unchanged. They come from the same `make signoff_runs` as section 4
-(runs/signoff_runs.txt, revision e8c0729), and both configurations end
-SIGNOFF PASS. Rows that measure only the shared leaves (phase margin,
+(runs/signoff_runs.txt, revision 75baded), except range2 and tm_offset2,
+which come from runs/testmode_schedule.txt as section 4 explains, and both
+configurations end SIGNOFF PASS. Rows that measure only the shared leaves (phase margin,
 noise, supply) are not repeated, and section 4 gives them.
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist |
@@ -424,8 +430,8 @@ noise, supply) are not repeated, and section 4 gives them.
 | top_f3db2, the same on the whole drawn kemscfilter2 | within 5 % | +1.07 % | +1.18 % | ff | top extracted |
 | tuning2, 0.25 and 2 MHz, typical corner only | within 5 % | +1.03 %, +1.01 % | +1.03 % | tt, 0.25 MHz | leaves extracted |
 | atten2, 0.45 fs tone below DC, 1 MHz | at least 57 dB | 59.67 dB | 59.67 dB | ff | leaves extracted |
-| range2, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.48 mV, -0.23 mV | -1.48 mV | ff, 0.2 V | leaves extracted |
-| tm_offset2, test-mode less clocked offset at 0.4 V | within 2 mV | +0.29 mV | +1.13 mV | ff | leaves extracted |
+| range2, clocked offset at VIN 0.2 and 0.6 V | within 15 mV | -0.47 mV, -0.23 mV | -1.46 mV | ff, 0.2 V | leaves extracted |
+| tm_offset2, test-mode less clocked offset at 0.4 V | within 2 mV | +0.28 mV | +1.11 mV | ff | leaves extracted |
 | clkgen2_gap, smallest gap with both switch rows, 1.98 V, -40 C | at least 3 ns |  | 4.36 ns | ff, -40 C | clock generator extracted |
 | clkgen2_dead, longest gap with both switch rows, 1.62 V, 125 C | at most 12 ns |  | 11.30 ns | ss, 125 C | clock generator extracted |
 

@@ -105,6 +105,13 @@ record, took 119 s at the old settings, 67 s at reltol = 1e-4 and 85 s at
 run at reltol = 1e-6 and 2 ns, made with signoff sim outside the record,
 gave -105.6 dB against -102.8 dB, both far below the -60 dB stretch limit.
 
+signoff_runs.txt (revision 75baded) ran the test-mode benches at their
+earlier schedules of 150 clocked cycles (kemscfilter) and 180
+(kemscfilter2). They now run 100 and 150, and testmode_schedule.txt gives
+both schedules of both benches at every corner and input
+(`make testmode_schedule`). The datasheet takes the test-mode rows from
+it.
+
 The step and corners groups of accuracy.txt ran the step bench's earlier
 record of 40 cycles before the step and 100 after. The bench now runs 20
 and 80, to keep CI in its time with kemscfilter2's configurations, and
