@@ -71,6 +71,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from kemscfilter import pole2
 from kemscfilter.waveform import MeasureError
 
 BOLTZMANN = 1.380649e-23
@@ -287,8 +288,7 @@ class Cascade(Sampled):
     @property
     def coefficients(self):
         """a1 and a2 of v[n+1] = a1 v[n] - a2 v[n-1] + b u[n]."""
-        k, m, q = self.k, self.m, self.q
-        return k * m + q + (1 - q) * (1 - m), k * m * q
+        return pole2.section_coefficients(self.k, self.m, self.q)
 
     def run(self, vin, x0=None):
         """XB after each cycle and v[n] for the sampled inputs vin[n].

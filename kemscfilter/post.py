@@ -121,6 +121,12 @@ def clock_figures(record):
     return {"gap_ns": 1e9 * gap, "dead_ns": 1e9 * dead}
 
 
+def fitted_record(record, **fit):
+    """The record's fitted samples with the fit's own values, for a plot."""
+    names = ("data", "time_step", "instants", "samples")
+    return {**{name: record[name] for name in names}, **fit}
+
+
 def fit_step(path, vdd=None, fclk=None, phase=1):
     """Step figures, and the record with the fitted samples for a plot."""
     record = step_samples(path, vdd, fclk, phase)
@@ -137,15 +143,7 @@ def fit_step(path, vdd=None, fclk=None, phase=1):
         "alpha":        alpha,
         **clock_figures(record),
     }
-    fit = {
-        "data":         record["data"],
-        "time_step":    record["time_step"],
-        "instants":     record["instants"],
-        "samples":      record["samples"],
-        "pole":         p,
-        "vout_final":   vout_final,
-    }
-    return figures, fit
+    return figures, fitted_record(record, pole=p, vout_final=vout_final)
 
 
 def measure_step2(path, vdd=None, fclk=None):
@@ -175,15 +173,7 @@ def fit_step2(path, vdd=None, fclk=None):
         figures["alpha_a"], figures["alpha_b"] = pole2.section_ratios(a1, a2)
     except MeasureError:
         pass
-    fit = {
-        "data":         record["data"],
-        "time_step":    record["time_step"],
-        "instants":     record["instants"],
-        "samples":      record["samples"],
-        "a1":           a1,
-        "a2":           a2,
-        "vout_final":   vout_final,
-    }
+    fit = fitted_record(record, a1=a1, a2=a2, vout_final=vout_final)
     return {**figures, **clock_figures(record)}, fit
 
 
