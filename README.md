@@ -136,7 +136,11 @@ kemscfilter2 225.7 x 250.9 um (56 633 um2).
 
 The noise figure is an estimate from .noise plus kT/C, and says so in its
 bench, because ngspice has no periodic noise analysis. The thd row is a
-stretch row. Each of the planted faults is caught at every corner that its
+stretch row. Its figure is the model's alone. The model holds the
+capacitance on CTOP and X at one value, so the figure leaves out the
+distortion of their voltage dependence and is not the filter's own
+distortion, which has not been measured on transistors. Each of the planted
+faults is caught at every corner that its
 row runs: one C1 unit open (f3db, -48.0 % at ss), S2's CTOP dummy on PHI2
 (tm_offset, -4.23 mV at ff), the hold of phase 2 tied off so that TM forces
 PHI1 only (tm_offset, -395 mV at ss), the bias's pass switch left closed in

@@ -171,7 +171,10 @@ corner (runs/step_schedule.txt).
 The noise row is an estimate: ngspice has no periodic noise analysis, so
 the buffer's noise comes from .noise and the sampled noise from kT/C with
 the simulated capacitances (section 7). The thd row is a stretch row and
-gates nothing.
+gates nothing. Its figure is the model's alone. The model holds the
+capacitance on CTOP and X at one value, so the figure leaves out the
+distortion of their voltage dependence and is not the filter's own
+distortion, which has not been measured on transistors.
 
 ## 5 Test mode
 
